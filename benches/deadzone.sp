@@ -1,7 +1,7 @@
 deadzone: trip points read through the test register against the detector probed
 .param code = 9
 .param tck_period = 10n
-.param tck_count = 270
+.param tck_count = 140
 .param reset_release = 20n
 vdd vdd 0 {vdd}
 .include $ROOT/benches/include/regulator_pins.inc
@@ -9,45 +9,42 @@ vdd vdd 0 {vdd}
 
 * two loads, LSB first: TEST_IN (00100), then TEST_IN and READ_SEL (10100)
 vten_pin ten_pin 0 pwl(0 0 30n 0 30.1n {vdd} 80n {vdd} 80.1n 0
-+ 1400n 0 1400.1n {vdd} 1450n {vdd} 1450.1n 0)
++ 750n 0 750.1n {vdd} 800n {vdd} 800.1n 0)
 vtdi_pin tdi_pin 0 pwl(0 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0
-+ 1420n 0 1420.1n {vdd} 1430n {vdd} 1430.1n 0 1440n 0 1440.1n {vdd} 1450n {vdd} 1450.1n 0)
++ 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 800n {vdd} 800.1n 0)
 
-* test pin ramps, 0.25 mV per TCK period, Q1 read on the first and Q2 on the second
-.param ramp_low = 0.49
-.param ramp_high = 0.52
-vatest_pin atest_pin 0 pwl(0 {ramp_low} 150n {ramp_low} 1350n {ramp_high} 1400n {ramp_high}
-+ 1400.1n {ramp_low} 1500n {ramp_low} 2700n {ramp_high})
+* test pin ramps of 0.4 mV per TCK period, around the Q1 trip and then the Q2 trip
+* Both ramps have the same rate and direction, so the readout latency cancels.
+vatest_pin atest_pin 0 pwl(0 0.487 150n 0.487 700n 0.509
++ 750n 0.509 750.1n 0.495 850n 0.495 1400n 0.517)
 ratest atest_pin atest 1k
 catest atest 0 10p
 
 .save v(vdd) v(atest) v(tdo) v(xdut.test_in) v(xdut.xcore.vcmp) v(xdut.q1) v(xdut.q2)
-.tran 1n 2.7u 0 0.5n uic
+.tran 1n 1.4u 0 0.5n uic
 
 .control
-* XSPICE would cut trtol to 1, this keeps the step control of the core benches
-set xtrtol=7
 run
 let half_level = v(vdd)[0]/2
 set half = "$&half_level"
 
 * both loads must leave TEST_IN set
-meas tran test_in_low min v(xdut.test_in) from=100n to=2.7u
+meas tran test_in_low min v(xdut.test_in) from=100n to=1.4u
 if test_in_low < half_level
   echo "Error: TEST_IN not held through the ramps"
 end
 
 * test mode readout
 meas tran tdo_q1 when v(tdo)=$half fall=1 td=200n
-meas tran tdo_q2 when v(tdo)=$half fall=1 td=1550n
+meas tran tdo_q2 when v(tdo)=$half fall=1 td=900n
 meas tran trip_q1 find v(atest) at=tdo_q1
 meas tran trip_q2 find v(atest) at=tdo_q2
 
 * detector probed directly
 * VCMP carries several mV of kickback each ring period, so it is averaged over
-* the 20 ns before each edge. The ramp moves 0.5 mV in that time on both edges.
+* the 20 ns before each edge. The ramp moves 0.8 mV in that time on both edges.
 meas tran probe_q1 when v(xdut.q1)=$half fall=1 td=200n
-meas tran probe_q2 when v(xdut.q2)=$half fall=1 td=1550n
+meas tran probe_q2 when v(xdut.q2)=$half fall=1 td=900n
 let window_q1 = probe_q1 - 20e-9
 let window_q2 = probe_q2 - 20e-9
 meas tran vcmp_q1 avg v(xdut.xcore.vcmp) from=$&window_q1 to=$&probe_q1

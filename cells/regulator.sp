@@ -30,7 +30,9 @@ xbuf_test_in test_in test_in_a VDD VSS sg13g2_buf_1
 xbuf_tap_out tap_out tap_out_a VDD VSS sg13g2_buf_1
 
 * bridges get explicit 50 ps edges, since the XSPICE default is 1 ns
-.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+* One threshold, because an input that passes through X gives Icarus two posedges
+* (0 to X, X to 1) and clocks the test register twice on a slow edge.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model test_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/test_ctrl.vvp"]
 .ends regulator

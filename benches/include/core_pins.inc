@@ -22,16 +22,24 @@ rlow_pen0 pen0 0 {pen0 ? 10Meg : 1k}
 vref_pin vref_pin 0 0.5
 rref vref_pin vref 10k
 
+* pad and tester capacitance of each pin
+* A pin tied through 1 kOhm into a few fF of gate is a 1 ps node, on which
+* ngspice stops with "timestep too small".
+cpad_code1 code1 0 1p
+cpad_code0 code0 0 1p
+cpad_pen3 pen3 0 1p
+cpad_pen2 pen2 0 1p
+cpad_pen1 pen1 0 1p
+cpad_pen0 pen0 0 1p
+cpad_vref vref 0 1p
+
 * test pin idle, with its pin and cable capacitance
 ratest atest 0 1k
 catest atest 0 10p
 
 * control lines at their reset level
-rloop_open loop_open 0 1k
-rforce_push force_push 0 1k
-rtest_in test_in 0 1k
-rtap_out tap_out 0 1k
-
+* They are the test register's buffered outputs inside the macro, not pins, so
+* they are tied to VSS directly rather than through a pin resistor.
 xdut vdd 0 vout vref code1 code0 pen3 pen2 pen1 pen0 atest
-+ loop_open force_push test_in tap_out q1 q2 regulator_core
++ 0 0 0 0 q1 q2 regulator_core
 .include $ROOT/cells/regulator_core.sp

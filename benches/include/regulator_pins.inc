@@ -22,6 +22,17 @@ rlow_pen0 pen0 0 {pen0 ? 10Meg : 1k}
 vref_pin vref_pin 0 0.5
 rref vref_pin vref 10k
 
+* pad and tester capacitance of each pin
+* A pin tied through 1 kOhm into a few fF of gate is a 1 ps node, on which
+* ngspice stops with "timestep too small".
+cpad_code1 code1 0 1p
+cpad_code0 code0 0 1p
+cpad_pen3 pen3 0 1p
+cpad_pen2 pen2 0 1p
+cpad_pen1 pen1 0 1p
+cpad_pen0 pen0 0 1p
+cpad_vref vref 0 1p
+
 * tester load on the serial output
 ctdo tdo 0 5p
 

@@ -22,7 +22,7 @@ xcmp3 CMP_MID D2 VDD VSS detector_inverter
 * The extra drain on the starved node makes the C1 to C2 gap a fixed fraction of the
 * starved delay, so the dead zone follows I/gm of the starving device.
 xgap LAUNCH GAP_SLOW VREF_IN VDD VSS starved_cell
-xgapload GAP_SLOW VSS VSS VSS sg13_lv_nmos w=0.22u l=0.13u $ drain only, 7 mV dead zone at tt
+xgapload GAP_SLOW VSS VSS VSS sg13_lv_nmos w=0.28u l=0.13u $ drain only, 7 mV dead zone at tt
 xgap1 GAP_SLOW GAP_MID VDD VSS first_inverter
 xgap2 GAP_MID C2 VDD VSS detector_inverter
 xgap3 GAP_MID GAP_SPARE VDD VSS detector_inverter
@@ -52,7 +52,7 @@ xdeccmp VSS VCMP VSS VSS sg13_lv_pmos w=1u l=1.5u $ grounded pmos, about 20 fF
 .ends detector
 
 .subckt starved_cell IN OUT CTRL VDD VSS
-xstarve OUT CTRL VDD VDD sg13_lv_pmos w=0.5u l=1.5u $ 0.75 um2 for matching, 1.8 uA at tt
+xstarve OUT CTRL VDD VDD sg13_lv_pmos w=0.6u l=1.8u $ 1.08 um2 for matching, 1.8 uA at tt
 xpull OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ overrides the starving current, low mismatch
 xload VDD OUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ trims the starved delay
 .ends starved_cell
@@ -60,8 +60,8 @@ xload VDD OUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ trims the starved delay
 * The first inverter of each line reads the slow starved ramp, so its threshold
 * mismatch turns straight into trip-point offset.
 .subckt first_inverter IN OUT VDD VSS
-xp OUT IN VDD VDD sg13_lv_pmos w=0.5u l=0.4u $ area for matching, 0.2 um2
-xn OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.4u $ area for matching, 0.2 um2
+xp OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.48u $ area for matching, 0.29 um2
+xn OUT IN VSS VSS sg13_lv_nmos w=0.6u l=0.48u $ area for matching, 0.29 um2
 .ends first_inverter
 
 .subckt detector_inverter IN OUT VDD VSS
@@ -72,8 +72,8 @@ xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, lowest energy
 * The long channel slows the ring at tt so the starved share, and the period
 * spread across corners, stays near 3:1.
 .subckt slow_inverter IN OUT VDD VSS
-xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=1u $ ring period 3.3 ns at tt
-xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=1u $ ring period 3.3 ns at tt
+xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.6u $ ring period 7.9 ns at ss_cold
+xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ ring period 7.9 ns at ss_cold
 .ends slow_inverter
 
 * true single-phase flop, rising edge

@@ -44,8 +44,20 @@ starved ramp, and the starving PMOS gave 3.1 mV. The first inverter now has
 0.5 by 0.4 µm devices in place of the extra load on the starved node, the
 starving PMOS is 0.5 by 1.5 µm, the pull-down of the starved cell is
 0.3 by 0.2 µm, and the last ring stage is a fast inverter so the launch edge
-is sharp. Sigma is 4.76 mV from 30 samples, within the 5 mV limit and above
-the 4.1 mV design target.
+is sharp. Sigma was then 4.76 mV from 30 samples, within the 5 mV limit but
+above the 4.1 mV design target.
+
+Both contributors were then scaled up by 1.44 in area at the same aspect
+ratio: the starving PMOS to 0.6 by 1.8 µm and the first inverter to 0.6 by
+0.48 µm. Sigma fell to 3.97 mV. The larger starved node lengthened the ring
+from 3.33 to 3.83 ns at tt and from 7.38 to 8.77 ns at ss_cold, and the fixed
+gap load became a smaller share of it, so the dead zone at ss_cold fell to
+3.4 mV. The slow ring inverters were shortened from 1 to 0.6 µm and the gap
+load widened from 0.22 to 0.28 µm. The ring period is now 3.08, 7.86 and
+2.02 ns and the dead zone 6.98, 4.29 and 9.42 mV at tt, ss_cold and ff_hot,
+and the offset sigma 3.96 mV. The detector draws 29.7 µA at tt against
+27.5 µA before (block bench blk_detector and the offset bench, schematic,
+signoff sim at each corner).
 
 Trough at the 0.6 V code at ss_cold
 -----------------------------------
@@ -96,19 +108,26 @@ VCMP, the code pins) around the end of the supply ramp. The [spice] options
 add ``rshunt=1e12`` (1 pA at 1 V), the loop benches cap the step at 0.5 ns,
 and a tied pin's resistor to the other rail is 10 MOhm rather than 1 TOhm.
 
-Open: lost test mode in the complete regulator
-----------------------------------------------
+Register clocked twice by a slow edge
+-------------------------------------
 
-In the complete regulator at ss_cold the dead-zone bench sees TEST_IN fall
-during its ATEST ramps, and the tap_out bench never sees TAP_OUT set, so both
-runs give no value. The same dead-zone bench works at tt (6.99 mV through the
-test mode, +0.05 mV against the direct probe). The cause is not found yet; the
-rows stand in the pending list.
+In the complete regulator at ss_cold the dead-zone bench lost TEST_IN during
+its ATEST ramps, and the tap_out bench never saw TAP_OUT set. The adc_bridge
+into the test register had in_low at 0.45·VDD and in_high at 0.55·VDD, so every
+TCK edge passed through the unknown state, and Icarus takes both 0 to X and
+X to 1 as a posedge. With the slow edges of ss_cold the two rises came about
+10 ps apart and the register shifted twice per edge (mode 00001 loaded in
+place of 00100). Each bridge now has one threshold at VDD/2.
 
-Open: simulator stop at ff_hot
-------------------------------
+Pins of a few picoseconds
+-------------------------
 
-The regulation run at ff_hot and the 0.6 V code stops with "timestep too
-small" at 1.36 µs, at the same time with a 0.4 ns and a 0.5 ns step cap. The
-other eleven points of the error row are met. The row stands in the pending
-list until the run completes.
+The regulation run at ff_hot and the 0.6 V code stopped with "timestep too
+small" at 1.36 µs on node code1, and a ss_cold run of the loop stopped on pen0.
+A pin tied through 1 kOhm into a few fF of gate is a node with a time constant
+near 1 ps. Every pin that a bench drives now carries 1 pF of pad and tester
+capacitance (ATEST keeps 10 pF) in the shared pin fragments, and the test
+register's outputs, which are nets of the macro rather than pins, are tied
+straight to VSS in the benches that run regulator_core alone. The ff_hot run
+at the 0.6 V code then completed with an error of +2.6 mV and a ripple of
+25.0 mV (signoff sim of the regulation bench).

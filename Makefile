@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 
-.PHONY: all rtl ic test regulation clean
+.PHONY: all rtl ic test regulation crossings clean
 
 all: rtl ic
 
@@ -28,6 +28,46 @@ $(VVP): rtl/test_ctrl.sv rtl/test_ctrl_cosim.sv
 # the main job: the regulation bench at tt, every code
 regulation: all
 	$(SIGNOFF) sim signoff/regulator.toml regulation --corner tt --at code=6,7,8,9
+
+# block benches at the crossings of the ranges, outside CI
+# The CI corners run alongside for comparison. The run rewrites the record
+# from its "Last run" heading down and keeps the text above it.
+CROSSINGS := ss_low_hot,ff_high_cold,ff_low_hot,tt_passives_bcs,tt_passives_wcs
+CI_CORNERS := tt,ss_cold,ff_hot
+BLOCK_BENCHES := blk_detector blk_divider blk_testmux blk_push blk_pull blk_decap
+CROSSINGS_OUT := $(BUILD)/crossings
+RECORD := doc/crossings.rst
+BLOCKS_SIM := $(SIGNOFF) sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS),$(CI_CORNERS) -j 2
+STARTUP_SIM := $(SIGNOFF) sim benches/crossings.toml startup --corner ff_high_cold --at code=9 --at load_ma=0 -j 1
+
+crossings: all
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	git rev-parse --short HEAD > $(CROSSINGS_OUT)/commit
+	git diff --quiet HEAD || echo ' with uncommitted changes' >> $(CROSSINGS_OUT)/commit
+	date -u '+%Y-%m-%d %H:%M UTC' > $(CROSSINGS_OUT)/date
+	$(BLOCKS_SIM) --out $(CROSSINGS_OUT)/blocks > $(CROSSINGS_OUT)/blocks.log 2>&1; echo $$? > $(CROSSINGS_OUT)/blocks.status
+	$(STARTUP_SIM) --out $(CROSSINGS_OUT)/startup > $(CROSSINGS_OUT)/startup.log 2>&1; echo $$? > $(CROSSINGS_OUT)/startup.status
+	sed '/^Last run$$/,$$d' $(RECORD) > $(CROSSINGS_OUT)/record.rst
+	{ \
+	  printf 'Last run\n--------\n\n'; \
+	  printf 'Commit %s, run on %s by ``make crossings``.\n' "$$(tr -d '\n' < $(CROSSINGS_OUT)/commit)" "$$(cat $(CROSSINGS_OUT)/date)"; \
+	  printf 'It ran these two commands, which ended with exit status %s and %s.\n\n' \
+	    "$$(cat $(CROSSINGS_OUT)/blocks.status)" "$$(cat $(CROSSINGS_OUT)/startup.status)"; \
+	  printf '.. code-block:: none\n\n   %s\n   %s\n\n' \
+	    '$(BLOCKS_SIM) --out $(CROSSINGS_OUT)/blocks' '$(STARTUP_SIM) --out $(CROSSINGS_OUT)/startup'; \
+	  for part in blocks startup; do \
+	    printf 'Rows, %s\n~~~~~~~~~~~~~~~~\n\n' $$part; \
+	    printf '.. csv-table::\n   :header-rows: 1\n\n'; \
+	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/values.csv; \
+	    printf '\n.. code-block:: none\n\n'; \
+	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/table.md; \
+	    printf '\nFigures, %s\n~~~~~~~~~~~~~~~~~~~\n\n.. code-block:: none\n\n' $$part; \
+	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part.log; \
+	    echo; \
+	  done; \
+	} >> $(CROSSINGS_OUT)/record.rst
+	cp $(CROSSINGS_OUT)/record.rst $(RECORD)
 
 test: all
 	python3 -m unittest discover -s tests

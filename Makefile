@@ -54,15 +54,15 @@ crossings: all
 	  printf 'Commit %s, run on %s by ``make crossings``.\n' "$$(tr -d '\n' < $(CROSSINGS_OUT)/commit)" "$$(cat $(CROSSINGS_OUT)/date)"; \
 	  printf 'It ran these two commands, which ended with exit status %s and %s.\n\n' \
 	    "$$(cat $(CROSSINGS_OUT)/blocks.status)" "$$(cat $(CROSSINGS_OUT)/startup.status)"; \
-	  printf '.. code-block:: none\n\n   %s\n   %s\n\n' \
+	  printf '::\n\n   %s\n   %s\n\n' \
 	    '$(BLOCKS_SIM) --out $(CROSSINGS_OUT)/blocks' '$(STARTUP_SIM) --out $(CROSSINGS_OUT)/startup'; \
 	  for part in blocks startup; do \
 	    printf 'Rows, %s\n~~~~~~~~~~~~~~~~\n\n' $$part; \
 	    printf '.. csv-table::\n   :header-rows: 1\n\n'; \
 	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/values.csv; \
-	    printf '\n.. code-block:: none\n\n'; \
+	    printf '\n::\n\n'; \
 	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/table.md; \
-	    printf '\nFigures, %s\n~~~~~~~~~~~~~~~~~~~\n\n.. code-block:: none\n\n' $$part; \
+	    printf '\nFigures, %s\n~~~~~~~~~~~~~~~~~~~\n\n::\n\n' $$part; \
 	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part.log; \
 	    echo; \
 	  done; \

@@ -128,7 +128,10 @@ With push units 4.9 µm wide, the 0.9 V code gave 2.42 mA at ss_low_hot,
 below its 2.6 mA budget, against 2.69 mA at ss_cold. With 0.18 V across it the
 push device works in its linear region, where the lower mobility at 85 °C
 costs more current than the lower threshold gains. The unit is now 5.4 µm
-wide, which gives 2.66 mA at ss_low_hot and 2.96 mA at ss_cold.
+wide, which gives 2.66 mA at ss_low_hot and 2.96 mA at ss_cold. At
+ff_high_cold it gives 9.85 mA, and with a loop latency of about 2.37 ns (ring
+period 2.07 ns, push delay 0.24 ns, tap 0.06 ns) the charge quantum is 23 pC,
+within its 28 pC budget.
 
 The wider push costs margin at the fast end. The table compares both widths on
 the loop benches at the 0.9 V code with 2 mA, each run by ``signoff sim`` at
@@ -180,7 +183,9 @@ Other blocks
 ------------
 
 The detector, divider, test mux, pull and decap meet their budgets at every
-crossing. The largest dead zone is 9.37 mV at ff_high_cold, under the 14 mV
-that the unloaded start-up allows at the fast end. The test path's leakage at
-85 °C moves VCMP by about 125 µV at ff_low_hot with ATEST at the high rail.
-The decap follows the cap corner alone (905 pF at bcs, 1106 pF at wcs).
+crossing. The largest dead zone at a crossing is 9.37 mV at ff_high_cold,
+against 10.07 mV at ff_hot and the 14 mV that the unloaded start-up allows at
+the fast end. The test path's leakage at 85 °C moves VCMP by 125 µV at
+ff_low_hot and 146 µV at ff_hot with ATEST at the high rail. The decap follows
+the cap corner alone (905 pF at bcs, 1106 pF at wcs). The start-up peak at
+ff_high_cold with the 0.9 V code and no load is 0.909 V.

@@ -189,3 +189,336 @@ the fast end. The test path's leakage at 85 °C moves VCMP by 125 µV at
 ff_low_hot and 146 µV at ff_hot with ATEST at the high rail. The decap follows
 the cap corner alone (905 pF at bcs, 1106 pF at wcs). The start-up peak at
 ff_high_cold with the 0.9 V code and no load is 0.909 V.
+
+Last run
+--------
+
+Commit 449ca58, run on 2026-12-23 13:30 UTC by ``make crossings``.
+It ran these two commands, which ended with exit status 0 and 0.
+
+::
+
+   signoff sim benches/crossings.toml blk_detector blk_divider blk_testmux blk_push blk_pull blk_decap --corner ss_low_hot,ff_high_cold,ff_low_hot,tt_passives_bcs,tt_passives_wcs,tt,ss_cold,ff_hot -j 2 --out build/crossings/blocks
+   signoff sim benches/crossings.toml startup --corner ff_high_cold --at code=9 --at load_ma=0 -j 1 --out build/crossings/startup
+
+Rows, blocks
+~~~~~~~~~~~~~~~~
+
+.. csv-table::
+   :header-rows: 1
+
+   row,where,value,unit,netlist
+   divider_ratio6,ss_low_hot,-0.000317402,%,schematic
+   divider_ratio6,ff_high_cold,-0.000316249,%,schematic
+   divider_ratio6,ff_low_hot,-0.000191841,%,schematic
+   divider_ratio6,tt_passives_bcs,-0.000350279,%,schematic
+   divider_ratio6,tt_passives_wcs,-0.000540901,%,schematic
+   divider_ratio6,tt,-0.000445421,%,schematic
+   divider_ratio6,ss_cold,-0.000590803,%,schematic
+   divider_ratio6,ff_hot,-8.8629e-05,%,schematic
+   divider_ratio7,ss_low_hot,0.138327,%,schematic
+   divider_ratio7,ff_high_cold,0.138363,%,schematic
+   divider_ratio7,ff_low_hot,0.138543,%,schematic
+   divider_ratio7,tt_passives_bcs,0.138322,%,schematic
+   divider_ratio7,tt_passives_wcs,0.138014,%,schematic
+   divider_ratio7,tt,0.138168,%,schematic
+   divider_ratio7,ss_cold,0.137939,%,schematic
+   divider_ratio7,ff_hot,0.138693,%,schematic
+   divider_ratio8,ss_low_hot,-0.000746402,%,schematic
+   divider_ratio8,ff_high_cold,-0.000675448,%,schematic
+   divider_ratio8,ff_low_hot,-0.000469656,%,schematic
+   divider_ratio8,tt_passives_bcs,-0.000715274,%,schematic
+   divider_ratio8,tt_passives_wcs,-0.00110121,%,schematic
+   divider_ratio8,tt,-0.000908526,%,schematic
+   divider_ratio8,ss_cold,-0.00118957,%,schematic
+   divider_ratio8,ff_hot,-0.000300303,%,schematic
+   divider_ratio9,ss_low_hot,-0.000891953,%,schematic
+   divider_ratio9,ff_high_cold,-0.000788468,%,schematic
+   divider_ratio9,ff_low_hot,-0.000571629,%,schematic
+   divider_ratio9,tt_passives_bcs,-0.000821994,%,schematic
+   divider_ratio9,tt_passives_wcs,-0.00126172,%,schematic
+   divider_ratio9,tt,-0.00104223,%,schematic
+   divider_ratio9,ss_cold,-0.00135782,%,schematic
+   divider_ratio9,ff_hot,-0.000400256,%,schematic
+   crossing_period,ss_low_hot,6.8153,ns,schematic
+   crossing_period,ff_high_cold,2.07435,ns,schematic
+   crossing_period,ff_low_hot,3.92902,ns,schematic
+   crossing_period,tt_passives_bcs,3.34207,ns,schematic
+   crossing_period,tt_passives_wcs,3.32856,ns,schematic
+   crossing_period,tt,3.33274,ns,schematic
+   crossing_period,ss_cold,7.38125,ns,schematic
+   crossing_period,ff_hot,2.44158,ns,schematic
+   crossing_deadzone,ss_low_hot,5.1546,mV,schematic
+   crossing_deadzone,ff_high_cold,9.369,mV,schematic
+   crossing_deadzone,ff_low_hot,6.2991,mV,schematic
+   crossing_deadzone,tt_passives_bcs,6.849,mV,schematic
+   crossing_deadzone,tt_passives_wcs,6.7534,mV,schematic
+   crossing_deadzone,tt,6.9721,mV,schematic
+   crossing_deadzone,ss_cold,4.2618,mV,schematic
+   crossing_deadzone,ff_hot,10.0688,mV,schematic
+   crossing_trip,ss_low_hot,-0.1855,mV,schematic
+   crossing_trip,ff_high_cold,-1.2384,mV,schematic
+   crossing_trip,ff_low_hot,0.3742,mV,schematic
+   crossing_trip,tt_passives_bcs,-0.7063,mV,schematic
+   crossing_trip,tt_passives_wcs,-1.5898,mV,schematic
+   crossing_trip,tt,-1.1657,mV,schematic
+   crossing_trip,ss_cold,-0.2773,mV,schematic
+   crossing_trip,ff_hot,0.493,mV,schematic
+   crossing_push,ss_low_hot,2.65929,mA,schematic
+   crossing_push,ff_high_cold,9.84658,mA,schematic
+   crossing_push,ff_low_hot,3.54647,mA,schematic
+   crossing_push,tt_passives_bcs,5.62804,mA,schematic
+   crossing_push,tt_passives_wcs,5.62804,mA,schematic
+   crossing_push,tt,5.62804,mA,schematic
+   crossing_push,ss_cold,2.96138,mA,schematic
+   crossing_push,ff_hot,8.82342,mA,schematic
+   crossing_pull6,ss_low_hot,0.380925,mA,schematic
+   crossing_pull6,ff_high_cold,0.953525,mA,schematic
+   crossing_pull6,ff_low_hot,0.545693,mA,schematic
+   crossing_pull6,tt_passives_bcs,0.653177,mA,schematic
+   crossing_pull6,tt_passives_wcs,0.653177,mA,schematic
+   crossing_pull6,tt,0.653177,mA,schematic
+   crossing_pull6,ss_cold,0.423983,mA,schematic
+   crossing_pull6,ff_hot,0.790409,mA,schematic
+   crossing_pull7,ss_low_hot,0.393145,mA,schematic
+   crossing_pull7,ff_high_cold,1.00524,mA,schematic
+   crossing_pull7,ff_low_hot,0.571578,mA,schematic
+   crossing_pull7,tt_passives_bcs,0.678565,mA,schematic
+   crossing_pull7,tt_passives_wcs,0.678565,mA,schematic
+   crossing_pull7,tt,0.678565,mA,schematic
+   crossing_pull7,ss_cold,0.435137,mA,schematic
+   crossing_pull7,ff_hot,0.840157,mA,schematic
+   crossing_pull8,ss_low_hot,0.402847,mA,schematic
+   crossing_pull8,ff_high_cold,1.04501,mA,schematic
+   crossing_pull8,ff_low_hot,0.591818,mA,schematic
+   crossing_pull8,tt_passives_bcs,0.698042,mA,schematic
+   crossing_pull8,tt_passives_wcs,0.698042,mA,schematic
+   crossing_pull8,tt,0.698042,mA,schematic
+   crossing_pull8,ss_cold,0.444173,mA,schematic
+   crossing_pull8,ff_hot,0.879144,mA,schematic
+   crossing_pull9,ss_low_hot,0.410938,mA,schematic
+   crossing_pull9,ff_high_cold,1.0765,mA,schematic
+   crossing_pull9,ff_low_hot,0.608254,mA,schematic
+   crossing_pull9,tt_passives_bcs,0.713682,mA,schematic
+   crossing_pull9,tt_passives_wcs,0.713682,mA,schematic
+   crossing_pull9,tt,0.713682,mA,schematic
+   crossing_pull9,ss_cold,0.451859,mA,schematic
+   crossing_pull9,ff_hot,0.910375,mA,schematic
+   crossing_tap_settle6,ss_low_hot,0.571494,ns,schematic
+   crossing_tap_settle6,ff_high_cold,0.057463,ns,schematic
+   crossing_tap_settle6,ff_low_hot,0.127229,ns,schematic
+   crossing_tap_settle6,tt_passives_bcs,0.118956,ns,schematic
+   crossing_tap_settle6,tt_passives_wcs,0.135158,ns,schematic
+   crossing_tap_settle6,tt,0.125662,ns,schematic
+   crossing_tap_settle6,ss_cold,1.3595,ns,schematic
+   crossing_tap_settle6,ff_hot,0.05685,ns,schematic
+   crossing_tap_settle7,ss_low_hot,0.515756,ns,schematic
+   crossing_tap_settle7,ff_high_cold,0.054816,ns,schematic
+   crossing_tap_settle7,ff_low_hot,0.118666,ns,schematic
+   crossing_tap_settle7,tt_passives_bcs,0.111558,ns,schematic
+   crossing_tap_settle7,tt_passives_wcs,0.12415,ns,schematic
+   crossing_tap_settle7,tt,0.11781,ns,schematic
+   crossing_tap_settle7,ss_cold,1.21975,ns,schematic
+   crossing_tap_settle7,ff_hot,0.054202,ns,schematic
+   crossing_tap_settle8,ss_low_hot,0.46084,ns,schematic
+   crossing_tap_settle8,ff_high_cold,0.051308,ns,schematic
+   crossing_tap_settle8,ff_low_hot,0.108774,ns,schematic
+   crossing_tap_settle8,tt_passives_bcs,0.101675,ns,schematic
+   crossing_tap_settle8,tt_passives_wcs,0.114096,ns,schematic
+   crossing_tap_settle8,tt,0.107829,ns,schematic
+   crossing_tap_settle8,ss_cold,1.09235,ns,schematic
+   crossing_tap_settle8,ff_hot,0.050603,ns,schematic
+   crossing_tap_settle9,ss_low_hot,0.493757,ns,schematic
+   crossing_tap_settle9,ff_high_cold,0.05217,ns,schematic
+   crossing_tap_settle9,ff_low_hot,0.113528,ns,schematic
+   crossing_tap_settle9,tt_passives_bcs,0.105314,ns,schematic
+   crossing_tap_settle9,tt_passives_wcs,0.114139,ns,schematic
+   crossing_tap_settle9,tt,0.109316,ns,schematic
+   crossing_tap_settle9,ss_cold,1.16994,ns,schematic
+   crossing_tap_settle9,ff_hot,0.051916,ns,schematic
+   crossing_tap_switch,ss_low_hot,15.307,kOhm,schematic
+   crossing_tap_switch,ff_high_cold,1.60452,kOhm,schematic
+   crossing_tap_switch,ff_low_hot,4.16333,kOhm,schematic
+   crossing_tap_switch,tt_passives_bcs,3.777,kOhm,schematic
+   crossing_tap_switch,tt_passives_wcs,3.72384,kOhm,schematic
+   crossing_tap_switch,tt,3.75031,kOhm,schematic
+   crossing_tap_switch,ss_cold,31.2176,kOhm,schematic
+   crossing_tap_switch,ff_hot,1.58394,kOhm,schematic
+   crossing_mux_switch,ss_low_hot,15.355,kOhm,schematic
+   crossing_mux_switch,ff_high_cold,1.59957,kOhm,schematic
+   crossing_mux_switch,ff_low_hot,4.1349,kOhm,schematic
+   crossing_mux_switch,tt_passives_bcs,3.74879,kOhm,schematic
+   crossing_mux_switch,tt_passives_wcs,3.74879,kOhm,schematic
+   crossing_mux_switch,tt,3.74879,kOhm,schematic
+   crossing_mux_switch,ss_cold,32.1254,kOhm,schematic
+   crossing_mux_switch,ff_hot,1.57782,kOhm,schematic
+   crossing_mux_normal,ss_low_hot,1.78572,uV,schematic
+   crossing_mux_normal,ff_high_cold,5.8537,uV,schematic
+   crossing_mux_normal,ff_low_hot,124.928,uV,schematic
+   crossing_mux_normal,tt_passives_bcs,1.30633,uV,schematic
+   crossing_mux_normal,tt_passives_wcs,1.30633,uV,schematic
+   crossing_mux_normal,tt,1.30633,uV,schematic
+   crossing_mux_normal,ss_cold,-0.0746087,uV,schematic
+   crossing_mux_normal,ff_hot,145.861,uV,schematic
+   crossing_mux_test,ss_low_hot,0.105333,uV,schematic
+   crossing_mux_test,ff_high_cold,0.00983663,uV,schematic
+   crossing_mux_test,ff_low_hot,0.0695321,uV,schematic
+   crossing_mux_test,tt_passives_bcs,-0.00063483,uV,schematic
+   crossing_mux_test,tt_passives_wcs,-0.00063483,uV,schematic
+   crossing_mux_test,tt,-0.00063483,uV,schematic
+   crossing_mux_test,ss_cold,-0.00347133,uV,schematic
+   crossing_mux_test,ff_hot,0.0611444,uV,schematic
+   crossing_mux_tap_out,ss_low_hot,0.438213,uV,schematic
+   crossing_mux_tap_out,ff_high_cold,0.405413,uV,schematic
+   crossing_mux_tap_out,ff_low_hot,0.339552,uV,schematic
+   crossing_mux_tap_out,tt_passives_bcs,-0.0844544,uV,schematic
+   crossing_mux_tap_out,tt_passives_wcs,-0.0844544,uV,schematic
+   crossing_mux_tap_out,tt,-0.0844544,uV,schematic
+   crossing_mux_tap_out,ss_cold,-0.204967,uV,schematic
+   crossing_mux_tap_out,ff_hot,1.49589,uV,schematic
+   crossing_decap,ss_low_hot,1106.1351417,pF,schematic
+   crossing_decap,ff_high_cold,904.99757762,pF,schematic
+   crossing_decap,ff_low_hot,905.27940845,pF,schematic
+   crossing_decap,tt_passives_bcs,905.08426561,pF,schematic
+   crossing_decap,tt_passives_wcs,1105.8968077,pF,schematic
+   crossing_decap,tt,1005.4904808,pF,schematic
+   crossing_decap,ss_cold,1105.7910276,pF,schematic
+   crossing_decap,ff_hot,905.27940845,pF,schematic
+
+::
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | Tap ratio error at the 0.6 V code, divider alone | at least -0.5, at most 0.5 | -0.0005908 | % | ss_cold | -0.0005908 | -8.8629e-05 | met on the schematic |
+   | Tap ratio error at the 0.7 V code, divider alone | at least -0.5, at most 0.5 | 0.13869 | % | ff_hot | 0.13794 | 0.13869 | met on the schematic |
+   | Tap ratio error at the 0.8 V code, divider alone | at least -0.5, at most 0.5 | -0.0011896 | % | ss_cold | -0.0011896 | -0.0003003 | met on the schematic |
+   | Tap ratio error at the 0.9 V code, divider alone | at least -0.5, at most 0.5 | -0.0013578 | % | ss_cold | -0.0013578 | -0.00040026 | met on the schematic |
+   | Ring period | at least 1, at most 8 | 7.3812 | ns | ss_cold | 2.0743 | 7.3812 | met on the schematic |
+   | Dead zone at the divided node, detector alone | at least 3, at most 20 | 4.2618 | mV | ss_cold | 4.2618 | 10.069 | met on the schematic |
+   | Trip point less VREF, detector alone | at least -5, at most 5 | -1.5898 | mV | tt_passives_wcs | -1.5898 | 0.493 | met on the schematic |
+   | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.6593 | mA | ss_low_hot | 2.6593 | 9.8466 | met on the schematic |
+   | Pull current at the 0.6 V code | at least 0.3, at most 4 | 0.38093 | mA | ss_low_hot | 0.38093 | 0.95352 | met on the schematic |
+   | Pull current at the 0.7 V code | at least 0.3, at most 4 | 0.39315 | mA | ss_low_hot | 0.39315 | 1.0052 | met on the schematic |
+   | Pull current at the 0.8 V code | at least 0.3, at most 4 | 0.40285 | mA | ss_low_hot | 0.40285 | 1.045 | met on the schematic |
+   | Pull current at the 0.9 V code | at least 0.3, at most 4 | 0.41094 | mA | ss_low_hot | 0.41094 | 1.0765 | met on the schematic |
+   | Tap time constant at the 0.6 V code | at most 2 | 1.3595 | ns | ss_cold | 0.05685 | 1.3595 | met on the schematic |
+   | Tap time constant at the 0.7 V code | at most 2 | 1.2197 | ns | ss_cold | 0.054202 | 1.2197 | met on the schematic |
+   | Tap time constant at the 0.8 V code | at most 2 | 1.0923 | ns | ss_cold | 0.050603 | 1.0923 | met on the schematic |
+   | Tap time constant at the 0.9 V code | at most 2 | 1.1699 | ns | ss_cold | 0.051916 | 1.1699 | met on the schematic |
+   | On-resistance of the tap switch, 0.9 V code | at most 40 | 31.218 | kOhm | ss_cold | 1.5839 | 31.218 | met on the schematic |
+   | On-resistance of the normal path, VTAP to VCMP | at most 40 | 32.125 | kOhm | ss_cold | 1.5778 | 32.125 | met on the schematic |
+   | VCMP error in normal mode, ATEST at either rail | at least -250, at most 250 | 145.86 | uV | ff_hot | -0.074609 | 145.86 | met on the schematic |
+   | VCMP error in test mode, ATEST driving | at least -250, at most 250 | 0.10533 | uV | ss_low_hot | -0.0034713 | 0.10533 | met on the schematic |
+   | ATEST error under TAP_OUT, tester released | at least -250, at most 250 | 1.4959 | uV | ff_hot | -0.20497 | 1.4959 | met on the schematic |
+   | Output capacitance | at least 900 | 905 | pF | ff_high_cold | 905 | 1106.1 | met on the schematic |
+
+Figures, blocks
+~~~~~~~~~~~~~~~~~~~
+
+::
+
+   blk_divider ss_low_hot: tap6_mv=500, ratio_err6_pct=-0.0003174, out_err6_mv=0.0019044, start=0.5..0.50069, final=0.50558..0.50835, crossing=5.5108e-09..5.6215e-09, settle6_ns=0.57149, tap7_mv=500.69, ratio_err7_pct=0.13833, out_err7_mv=-0.96695, settle7_ns=0.51576, tap8_mv=500, ratio_err8_pct=-0.0007464, out_err8_mv=0.0059713, settle8_ns=0.46084, tap9_mv=500, ratio_err9_pct=-0.00089195, out_err9_mv=0.0080277, idiv_ua=4.2239, settle9_ns=0.49376, ron_tap_kohm=15.307
+   blk_divider ff_high_cold: tap6_mv=500, ratio_err6_pct=-0.00031625, out_err6_mv=0.0018975, start=0.5..0.50069, final=0.50556..0.50833, crossing=5.1013e-09..5.1075e-09, settle6_ns=0.057463, tap7_mv=500.69, ratio_err7_pct=0.13836, out_err7_mv=-0.9672, settle7_ns=0.054816, tap8_mv=500, ratio_err8_pct=-0.00067545, out_err8_mv=0.0054036, settle8_ns=0.051308, tap9_mv=500, ratio_err9_pct=-0.00078847, out_err9_mv=0.0070963, idiv_ua=5.4399, settle9_ns=0.05217, ron_tap_kohm=1.6045
+   blk_divider ff_low_hot: tap6_mv=500, ratio_err6_pct=-0.00019184, out_err6_mv=0.0011511, start=0.5..0.50069, final=0.50555..0.50833, crossing=5.1588e-09..5.1772e-09, settle6_ns=0.12723, tap7_mv=500.69, ratio_err7_pct=0.13854, out_err7_mv=-0.96846, settle7_ns=0.11867, tap8_mv=500, ratio_err8_pct=-0.00046966, out_err8_mv=0.0037573, settle8_ns=0.10877, tap9_mv=500, ratio_err9_pct=-0.00057163, out_err9_mv=0.0051447, idiv_ua=6.6227, settle9_ns=0.11353, ron_tap_kohm=4.1633
+   blk_divider tt_passives_bcs: tap6_mv=500, ratio_err6_pct=-0.00035028, out_err6_mv=0.0021017, start=0.5..0.50069, final=0.50555..0.50833, crossing=5.1517e-09..5.169e-09, settle6_ns=0.11896, tap7_mv=500.69, ratio_err7_pct=0.13832, out_err7_mv=-0.96692, settle7_ns=0.11156, tap8_mv=500, ratio_err8_pct=-0.00071527, out_err8_mv=0.0057222, settle8_ns=0.10168, tap9_mv=500, ratio_err9_pct=-0.00082199, out_err9_mv=0.007398, idiv_ua=5.786, settle9_ns=0.10531, ron_tap_kohm=3.777
+   blk_divider tt_passives_wcs: tap6_mv=500, ratio_err6_pct=-0.0005409, out_err6_mv=0.0032454, start=0.49999..0.50069, final=0.50559..0.50836, crossing=5.1641e-09..5.1852e-09, settle6_ns=0.13516, tap7_mv=500.69, ratio_err7_pct=0.13801, out_err7_mv=-0.96477, settle7_ns=0.12415, tap8_mv=499.99, ratio_err8_pct=-0.0011012, out_err8_mv=0.0088098, settle8_ns=0.1141, tap9_mv=499.99, ratio_err9_pct=-0.0012617, out_err9_mv=0.011356, idiv_ua=3.6903, settle9_ns=0.11414, ron_tap_kohm=3.7238
+   blk_divider tt: tap6_mv=500, ratio_err6_pct=-0.00044542, out_err6_mv=0.0026725, start=0.49999..0.50069, final=0.50557..0.50834, crossing=5.1578e-09..5.1757e-09, settle6_ns=0.12566, tap7_mv=500.69, ratio_err7_pct=0.13817, out_err7_mv=-0.96584, settle7_ns=0.11781, tap8_mv=500, ratio_err8_pct=-0.00090853, out_err8_mv=0.0072683, settle8_ns=0.10783, tap9_mv=500, ratio_err9_pct=-0.0010422, out_err9_mv=0.0093802, idiv_ua=4.5064, settle9_ns=0.10932, ron_tap_kohm=3.7503
+   blk_divider ss_cold: tap6_mv=500, ratio_err6_pct=-0.0005908, out_err6_mv=0.0035448, start=0.49999..0.50069, final=0.5056..0.50837, crossing=6.1423e-09..6.4095e-09, settle6_ns=1.3595, tap7_mv=500.69, ratio_err7_pct=0.13794, out_err7_mv=-0.96425, settle7_ns=1.2197, tap8_mv=499.99, ratio_err8_pct=-0.0011896, out_err8_mv=0.0095167, settle8_ns=1.0923, tap9_mv=499.99, ratio_err9_pct=-0.0013578, out_err9_mv=0.012221, idiv_ua=3.4695, settle9_ns=1.1699, ron_tap_kohm=31.218
+   blk_divider ff_hot: tap6_mv=500, ratio_err6_pct=-8.8629e-05, out_err6_mv=0.00053177, start=0.5..0.50069, final=0.50555..0.50833, crossing=5.1006e-09..5.1068e-09, settle6_ns=0.05685, tap7_mv=500.69, ratio_err7_pct=0.13869, out_err7_mv=-0.96951, settle7_ns=0.054202, tap8_mv=500, ratio_err8_pct=-0.0003003, out_err8_mv=0.0024024, settle8_ns=0.050603, tap9_mv=500, ratio_err9_pct=-0.00040026, out_err9_mv=0.0036023, idiv_ua=6.6226, settle9_ns=0.051916, ron_tap_kohm=1.5839
+   blk_detector ss_low_hot: first=2.831e-08, last=9.6463e-08, supply=-1.1243e-05, q1_fall=1.0039e-06, q2_fall=1.174e-06, vcmp_q1=0.49981, vcmp_q2=0.50497, period_ns=6.8153, trip_mv=-0.1855, deadzone_mv=5.1546, idet_ua=11.243, energy_fj=82.756
+   blk_detector ff_high_cold: first=9.6763e-09, last=3.042e-08, supply=-5.6035e-05, q1_fall=9.6913e-07, q2_fall=1.2783e-06, vcmp_q1=0.49876, vcmp_q2=0.50813, period_ns=2.0743, trip_mv=-1.2384, deadzone_mv=9.369, idet_ua=56.035, energy_fj=153.43
+   blk_detector ff_low_hot: first=1.6645e-08, last=5.5936e-08, supply=-2.5491e-05, q1_fall=1.0224e-06, q2_fall=1.2302e-06, vcmp_q1=0.50037, vcmp_q2=0.50667, period_ns=3.929, trip_mv=0.3742, deadzone_mv=6.2991, idet_ua=25.491, energy_fj=108.17
+   blk_detector tt_passives_bcs: first=1.4579e-08, last=4.8e-08, supply=-2.7459e-05, q1_fall=9.8669e-07, q2_fall=1.2127e-06, vcmp_q1=0.49929, vcmp_q2=0.50614, period_ns=3.3421, trip_mv=-0.7063, deadzone_mv=6.849, idet_ua=27.459, energy_fj=110.12
+   blk_detector tt_passives_wcs: first=1.4958e-08, last=4.8244e-08, supply=-2.7523e-05, q1_fall=9.5754e-07, q2_fall=1.1804e-06, vcmp_q1=0.49841, vcmp_q2=0.50516, period_ns=3.3286, trip_mv=-1.5898, deadzone_mv=6.7534, idet_ua=27.523, energy_fj=109.94
+   blk_detector tt: first=1.4766e-08, last=4.8093e-08, supply=-2.7531e-05, q1_fall=9.7153e-07, q2_fall=1.2016e-06, vcmp_q1=0.49883, vcmp_q2=0.50581, period_ns=3.3327, trip_mv=-1.1657, deadzone_mv=6.9721, idet_ua=27.531, energy_fj=110.11
+   blk_detector ss_cold: first=3.1244e-08, last=1.0506e-07, supply=-9.3401e-06, q1_fall=1.0008e-06, q2_fall=1.1415e-06, vcmp_q1=0.49972, vcmp_q2=0.50398, period_ns=7.3812, trip_mv=-0.2773, deadzone_mv=4.2618, idet_ua=9.3401, energy_fj=74.457
+   blk_detector ff_hot: first=1.0752e-08, last=3.5168e-08, supply=-5.2813e-05, q1_fall=1.0263e-06, q2_fall=1.3585e-06, vcmp_q1=0.50049, vcmp_q2=0.51056, period_ns=2.4416, trip_mv=0.493, deadzone_mv=10.069, idet_ua=52.813, energy_fj=170.21
+   blk_push ss_low_hot: pen6=8, ipush6_ma=2.6858, pen7=9, ipush7_ma=2.7506, pen8=10, ipush8_ma=2.5917, pen9=14, ipush9_ma=2.6593, ileak_ua=0.0022506, idrv_ua=0.00044682, iopen_ua=0.0022506, iforce_ma=2.8492, istart=0.0059616, istart_ma=5.9616, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.469, tprop_off_ns=0.562, q1_charge=2.2472e-15, supply_charge=-1.4215e-10, output_charge=1.4196e-10, cq1_ff=2.0808, qdrv_pc=0.1951
+   blk_push ff_high_cold: pen6=8, ipush6_ma=7.2439, pen7=9, ipush7_ma=7.7137, pen8=10, ipush8_ma=7.9163, pen9=14, ipush9_ma=9.8466, ileak_ua=0.0010409, idrv_ua=0.0019295, iopen_ua=0.0010409, iforce_ma=10.55, istart=0.015525, istart_ma=15.525, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.211, tprop_off_ns=0.241, q1_charge=3.289e-15, supply_charge=-5.2684e-10, output_charge=5.2658e-10, cq1_ff=2.4917, qdrv_pc=0.2623
+   blk_push ff_low_hot: pen6=8, ipush6_ma=3.7714, pen7=9, ipush7_ma=3.8068, pen8=10, ipush8_ma=3.5225, pen9=14, ipush9_ma=3.5465, ileak_ua=0.048239, idrv_ua=0.025465, iopen_ua=0.048239, iforce_ma=3.7998, istart=0.0085969, istart_ma=8.5969, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.315, tprop_off_ns=0.354, q1_charge=2.5188e-15, supply_charge=-1.8975e-10, output_charge=1.8953e-10, cq1_ff=2.3323, qdrv_pc=0.22
+   blk_push tt_passives_bcs: pen6=8, ipush6_ma=4.5721, pen7=9, ipush7_ma=4.8019, pen8=10, ipush8_ma=4.7914, pen9=14, ipush9_ma=5.628, ileak_ua=0.00066851, idrv_ua=0.00056004, iopen_ua=0.00066851, iforce_ma=6.0301, istart=0.0099354, istart_ma=9.9354, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.299, tprop_off_ns=0.357, q1_charge=2.7306e-15, supply_charge=-3.0103e-10, output_charge=3.0081e-10, cq1_ff=2.2755, qdrv_pc=0.2266
+   blk_push tt_passives_wcs: pen6=8, ipush6_ma=4.5721, pen7=9, ipush7_ma=4.8019, pen8=10, ipush8_ma=4.7914, pen9=14, ipush9_ma=5.628, ileak_ua=0.00066851, idrv_ua=0.00056004, iopen_ua=0.00066851, iforce_ma=6.0301, istart=0.0099354, istart_ma=9.9354, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.299, tprop_off_ns=0.357, q1_charge=2.7306e-15, supply_charge=-3.0103e-10, output_charge=3.0081e-10, cq1_ff=2.2755, qdrv_pc=0.2266
+   blk_push tt: pen6=8, ipush6_ma=4.5721, pen7=9, ipush7_ma=4.8019, pen8=10, ipush8_ma=4.7914, pen9=14, ipush9_ma=5.628, ileak_ua=0.00066851, idrv_ua=0.00056004, iopen_ua=0.00066851, iforce_ma=6.0301, istart=0.0099354, istart_ma=9.9354, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.299, tprop_off_ns=0.357, q1_charge=2.7306e-15, supply_charge=-3.0103e-10, output_charge=3.0081e-10, cq1_ff=2.2755, qdrv_pc=0.2266
+   blk_push ss_cold: pen6=8, ipush6_ma=2.9016, pen7=9, ipush7_ma=2.9955, pen8=10, ipush8_ma=2.853, pen9=14, ipush9_ma=2.9614, ileak_ua=1.4139e-05, idrv_ua=7.7313e-05, iopen_ua=1.4139e-05, iforce_ma=3.1729, istart=0.0063665, istart_ma=6.3665, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.46, tprop_off_ns=0.56, q1_charge=2.2697e-15, supply_charge=-1.5825e-10, output_charge=1.5806e-10, cq1_ff=2.1016, qdrv_pc=0.1925
+   blk_push ff_hot: pen6=8, ipush6_ma=6.5612, pen7=9, ipush7_ma=6.9661, pen8=10, ipush8_ma=7.123, pen9=14, ipush9_ma=8.8234, ileak_ua=0.052501, idrv_ua=0.03071, iopen_ua=0.052501, iforce_ma=9.4537, istart=0.01416, istart_ma=14.16, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.229, tprop_off_ns=0.252, q1_charge=3.2806e-15, supply_charge=-4.7208e-10, output_charge=4.7181e-10, cq1_ff=2.4853, qdrv_pc=0.2685
+   blk_pull ss_low_hot: ipull6_ma=0.38093, ipull7_ma=0.39315, ipull8_ma=0.40285, ipull9_ma=0.41094, ileak_ua=0.00025932, idrv_ua=0.00010346, iopen_ua=0.00025932, q2_fall=5.094e-09, q2_rise=1.5101e-08, gate_rise=5.2542e-09, gate_fall=1.5299e-08, tprop_on_ns=0.16018, tprop_off_ns=0.19823, tprop_ns=0.19823, q2_charge=1.5294e-15, supply_charge=-1.2517e-14, cq2_ff=1.4161, qdrv_pc=0.012517
+   blk_pull ff_high_cold: ipull6_ma=0.95352, ipull7_ma=1.0052, ipull8_ma=1.045, ipull9_ma=1.0765, ileak_ua=0.0001915, idrv_ua=0.00045143, iopen_ua=0.0001915, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.1465e-09, gate_fall=1.5164e-08, tprop_on_ns=0.070058, tprop_off_ns=0.08445, tprop_ns=0.08445, q2_charge=2.1756e-15, supply_charge=-1.6278e-14, cq2_ff=1.6482, qdrv_pc=0.016278
+   blk_pull ff_low_hot: ipull6_ma=0.54569, ipull7_ma=0.57158, ipull8_ma=0.59182, ipull9_ma=0.60825, ileak_ua=0.0085374, idrv_ua=0.0063865, iopen_ua=0.0085374, q2_fall=5.0853e-09, q2_rise=1.5087e-08, gate_rise=5.1867e-09, gate_fall=1.5208e-08, tprop_on_ns=0.10144, tprop_off_ns=0.12113, tprop_ns=0.12113, q2_charge=1.695e-15, supply_charge=-1.3161e-14, cq2_ff=1.5694, qdrv_pc=0.013161
+   blk_pull tt_passives_bcs: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
+   blk_pull tt_passives_wcs: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
+   blk_pull tt: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
+   blk_pull ss_cold: ipull6_ma=0.42398, ipull7_ma=0.43514, ipull8_ma=0.44417, ipull9_ma=0.45186, ileak_ua=2.7263e-06, idrv_ua=1.2711e-05, iopen_ua=2.7263e-06, q2_fall=5.0947e-09, q2_rise=1.5103e-08, gate_rise=5.2561e-09, gate_fall=1.5303e-08, tprop_on_ns=0.16137, tprop_off_ns=0.19942, tprop_ns=0.19942, q2_charge=1.5392e-15, supply_charge=-1.2536e-14, cq2_ff=1.4252, qdrv_pc=0.012536
+   blk_pull ff_hot: ipull6_ma=0.79041, ipull7_ma=0.84016, ipull8_ma=0.87914, ipull9_ma=0.91038, ileak_ua=0.0085373, idrv_ua=0.0077248, iopen_ua=0.0085373, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.15e-09, gate_fall=1.5167e-08, tprop_on_ns=0.073659, tprop_off_ns=0.08878, tprop_ns=0.08878, q2_charge=2.1787e-15, supply_charge=-1.6586e-14, cq2_ff=1.6505, qdrv_pc=0.016586
+   blk_testmux ss_low_hot: vcmp_atest_low_uv=-0.17177, vcmp_atest_high_uv=1.7857, vcmp_normal_err_uv=1.7857, ron_normal_kohm=15.355, vcmp_test_err_uv=0.10533, tap_out_ignored_uv=0.19234, tap_out_err_uv=0.43821, test_on=2.2426e-08, test_off=6.3609e-08, test_on_ns=2.3762, test_off_ns=3.559, tap_settle=3.4736e-06, tap_out_settle_us=3.3635
+   blk_testmux ff_high_cold: vcmp_atest_low_uv=-0.61303, vcmp_atest_high_uv=5.8537, vcmp_normal_err_uv=5.8537, ron_normal_kohm=1.5996, vcmp_test_err_uv=0.0098366, tap_out_ignored_uv=0.048501, tap_out_err_uv=0.40541, test_on=2.0304e-08, test_off=6.226e-08, test_on_ns=0.25421, test_off_ns=2.21, tap_settle=2.2022e-06, tap_out_settle_us=2.0921
+   blk_testmux ff_low_hot: vcmp_atest_low_uv=-39.586, vcmp_atest_high_uv=124.93, vcmp_normal_err_uv=124.93, ron_normal_kohm=4.1349, vcmp_test_err_uv=0.069532, tap_out_ignored_uv=0.28608, tap_out_err_uv=0.33955, test_on=2.0633e-08, test_off=6.2628e-08, test_on_ns=0.58294, test_off_ns=2.5783, tap_settle=2.409e-06, tap_out_settle_us=2.2989
+   blk_testmux tt_passives_bcs: vcmp_atest_low_uv=-0.48782, vcmp_atest_high_uv=1.3063, vcmp_normal_err_uv=1.3063, ron_normal_kohm=3.7488, vcmp_test_err_uv=-0.00063483, tap_out_ignored_uv=-0.0060701, tap_out_err_uv=-0.084454, test_on=2.0603e-08, test_off=6.2549e-08, test_on_ns=0.55283, test_off_ns=2.4992, tap_settle=2.3887e-06, tap_out_settle_us=2.2787
+   blk_testmux tt_passives_wcs: vcmp_atest_low_uv=-0.48782, vcmp_atest_high_uv=1.3063, vcmp_normal_err_uv=1.3063, ron_normal_kohm=3.7488, vcmp_test_err_uv=-0.00063483, tap_out_ignored_uv=-0.0060701, tap_out_err_uv=-0.084454, test_on=2.07e-08, test_off=6.2976e-08, test_on_ns=0.64986, test_off_ns=2.9259, tap_settle=2.3894e-06, tap_out_settle_us=2.2793
+   blk_testmux tt: vcmp_atest_low_uv=-0.48782, vcmp_atest_high_uv=1.3063, vcmp_normal_err_uv=1.3063, ron_normal_kohm=3.7488, vcmp_test_err_uv=-0.00063483, tap_out_ignored_uv=-0.0060701, tap_out_err_uv=-0.084454, test_on=2.0651e-08, test_off=6.2762e-08, test_on_ns=0.60133, test_off_ns=2.7119, tap_settle=2.3891e-06, tap_out_settle_us=2.279
+   blk_testmux ss_cold: vcmp_atest_low_uv=-0.074609, vcmp_atest_high_uv=-0.059629, vcmp_normal_err_uv=-0.074609, ron_normal_kohm=32.125, vcmp_test_err_uv=-0.0034713, tap_out_ignored_uv=-0.021793, tap_out_err_uv=-0.20497, test_on=2.4155e-08, test_off=6.427e-08, test_on_ns=4.1049, test_off_ns=4.2203, tap_settle=5.2572e-06, tap_out_settle_us=5.1472
+   blk_testmux ff_hot: vcmp_atest_low_uv=-37.915, vcmp_atest_high_uv=145.86, vcmp_normal_err_uv=145.86, ron_normal_kohm=1.5778, vcmp_test_err_uv=0.061144, tap_out_ignored_uv=0.45481, tap_out_err_uv=1.4959, test_on=2.01e-08, test_off=6.2274e-08, test_on_ns=0.04993, test_off_ns=2.2239, tap_settle=2.1996e-06, tap_out_settle_us=2.0896
+   blk_decap ss_low_hot: v1=0.017133, v2=0.071376, cdecap_pf=1106.1
+   blk_decap ff_high_cold: v1=0.020941, v2=0.08724, cdecap_pf=905
+   blk_decap ff_low_hot: v1=0.020935, v2=0.087213, cdecap_pf=905.28
+   blk_decap tt_passives_bcs: v1=0.020939, v2=0.087231, cdecap_pf=905.08
+   blk_decap tt_passives_wcs: v1=0.017137, v2=0.071392, cdecap_pf=1105.9
+   blk_decap tt: v1=0.018848, v2=0.078521, cdecap_pf=1005.5
+   blk_decap ss_cold: v1=0.017139, v2=0.071398, cdecap_pf=1105.8
+   blk_decap ff_hot: v1=0.020935, v2=0.087213, cdecap_pf=905.28
+   row divider_ratio6, met on the schematic: -0.000590803 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0005908 to -8.8629e-05
+   row divider_ratio7, met on the schematic: 0.138693 % (at least -0.5, at most 0.5) at ff_hot; 8 values from 0.13794 to 0.13869
+   row divider_ratio8, met on the schematic: -0.00118957 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0011896 to -0.0003003
+   row divider_ratio9, met on the schematic: -0.00135782 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0013578 to -0.00040026
+   row crossing_period, met on the schematic: 7.38125 ns (at least 1, at most 8) at ss_cold; 8 values from 2.0743 to 7.3812
+   row crossing_deadzone, met on the schematic: 4.2618 mV (at least 3, at most 20) at ss_cold; 8 values from 4.2618 to 10.069
+   row crossing_trip, met on the schematic: -1.5898 mV (at least -5, at most 5) at tt_passives_wcs; 8 values from -1.5898 to 0.493
+   row crossing_push, met on the schematic: 2.65929 mA (at least 2.6) at ss_low_hot; 8 values from 2.6593 to 9.8466
+   row crossing_pull6, met on the schematic: 0.380925 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.38093 to 0.95352
+   row crossing_pull7, met on the schematic: 0.393145 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.39315 to 1.0052
+   row crossing_pull8, met on the schematic: 0.402847 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.40285 to 1.045
+   row crossing_pull9, met on the schematic: 0.410938 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.41094 to 1.0765
+   row crossing_tap_settle6, met on the schematic: 1.3595 ns (at most 2) at ss_cold; 8 values from 0.05685 to 1.3595
+   row crossing_tap_settle7, met on the schematic: 1.21975 ns (at most 2) at ss_cold; 8 values from 0.054202 to 1.2197
+   row crossing_tap_settle8, met on the schematic: 1.09235 ns (at most 2) at ss_cold; 8 values from 0.050603 to 1.0923
+   row crossing_tap_settle9, met on the schematic: 1.16994 ns (at most 2) at ss_cold; 8 values from 0.051916 to 1.1699
+   row crossing_tap_switch, met on the schematic: 31.2176 kOhm (at most 40) at ss_cold; 8 values from 1.5839 to 31.218
+   row crossing_mux_switch, met on the schematic: 32.1254 kOhm (at most 40) at ss_cold; 8 values from 1.5778 to 32.125
+   row crossing_mux_normal, met on the schematic: 145.861 uV (at least -250, at most 250) at ff_hot; 8 values from -0.074609 to 145.86
+   row crossing_mux_test, met on the schematic: 0.105333 uV (at least -250, at most 250) at ss_low_hot; 8 values from -0.0034713 to 0.10533
+   row crossing_mux_tap_out, met on the schematic: 1.49589 uV (at least -250, at most 250) at ff_hot; 8 values from -0.20497 to 1.4959
+   row crossing_decap, met on the schematic: 904.9976 pF (at least 900) at ff_high_cold; 8 values from 905 to 1106.1
+   Not a sign-off. Schematic of detector, divider, testmux, push, pull and 1 more; runs in build/crossings/blocks/spec
+
+Rows, startup
+~~~~~~~~~~~~~~~~
+
+.. csv-table::
+   :header-rows: 1
+
+   row,where,value,unit,netlist
+   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.908674,V,schematic
+   startup_settle,ff_high_cold code=9.0 load_ma=0.0,0.0,ns,schematic
+   startup_oscillator,ff_high_cold code=9.0 load_ma=0.0,1.0,,schematic
+   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.908674,V,schematic
+
+::
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | Highest output during start-up | at most 1 | 0.90867 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.90867 | 0.90867 | met on the schematic |
+   | From the supply crossing 1.08 V until the output stays within 30 mV of its code | at most 1000 | 0 | ns | ff_high_cold code=9.0 load_ma=0.0 | 0 | 0 | met on the schematic |
+   | Ring oscillator running after start-up (1 when it completes two periods in the last 100 ns) | at least 1 | 1 |  | ff_high_cold code=9.0 load_ma=0.0 | 1 | 1 | met on the schematic |
+   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.90867 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.90867 | 0.90867 | met on the schematic |
+
+Figures, startup
+~~~~~~~~~~~~~~~~~~~
+
+::
+
+   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.90867, supply_ok=8.1818e-07, ring_edges=1.9059e-06, settle_ns=0, osc_running=1
+   row startup_peak, met on the schematic: 0.908674 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0
+   row startup_settle, met on the schematic: 0 ns (at most 1000) at ff_high_cold code=9.0 load_ma=0.0
+   row startup_oscillator, met on the schematic: 1 (at least 1) at ff_high_cold code=9.0 load_ma=0.0
+   row crossing_startup_peak, met on the schematic: 0.908674 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0
+   Not a sign-off. Schematic of divider, testmux, detector, push, pull and 1 more; runs in build/crossings/startup/spec
+

@@ -58,12 +58,16 @@ crossings: all
 	    '$(BLOCKS_SIM) --out $(CROSSINGS_OUT)/blocks' '$(STARTUP_SIM) --out $(CROSSINGS_OUT)/startup'; \
 	  for part in blocks startup; do \
 	    printf 'Rows, %s\n~~~~~~~~~~~~~~~~\n\n' $$part; \
-	    printf '.. csv-table::\n   :header-rows: 1\n\n'; \
-	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/values.csv; \
-	    printf '\n::\n\n'; \
-	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/table.md; \
+	    if [ -f $(CROSSINGS_OUT)/$$part/spec/values.csv ]; then \
+	      printf '.. csv-table::\n   :header-rows: 1\n\n'; \
+	      sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/values.csv; \
+	      printf '\n::\n\n'; \
+	      sed 's/^/   /' $(CROSSINGS_OUT)/$$part/spec/table.md; \
+	    else \
+	      printf 'This run left no table, and its log follows.\n'; \
+	    fi; \
 	    printf '\nFigures, %s\n~~~~~~~~~~~~~~~~~~~\n\n::\n\n' $$part; \
-	    sed 's/^/   /' $(CROSSINGS_OUT)/$$part.log; \
+	    if [ -s $(CROSSINGS_OUT)/$$part.log ]; then sed 's/^/   /' $(CROSSINGS_OUT)/$$part.log; else echo '   (empty log)'; fi; \
 	    echo; \
 	  done; \
 	} >> $(CROSSINGS_OUT)/record.rst

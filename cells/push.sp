@@ -70,10 +70,9 @@ xu3h VDD VOUT GATE3 push_unit
 .ends push
 
 * push unit
-* The width sets the push current of every code and is sized at ss, 1.08 V and
-* 85 C, where the push is weaker than at ss_cold. The 0.2 um length halves the
-* corner spread of a minimum device, so the charge quantum still holds at ff,
-* 1.32 V and 0 C.
+* The width sets the push current of every code. The 0.2 um length halves the
+* corner spread of a minimum device, so the charge quantum holds at tt and ff_hot
+* once ss_cold is sized.
 .subckt push_unit VDD VOUT GATE
-xp VOUT GATE VDD VDD sg13_lv_pmos w=5.4u l=0.2u ng=2 $ 2.6 mA from 14 units at ss, 1.08 V and 85 C, 0.9 V code
+xp VOUT GATE VDD VDD sg13_lv_pmos w=4.9u l=0.2u ng=2 $ 2.6 mA from 14 units at ss_cold, 0.9 V code
 .ends push_unit

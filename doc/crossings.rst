@@ -124,18 +124,19 @@ startup_oscillator) are judged at ff_high_cold as well.
 Push at ss_low_hot
 ------------------
 
-With push units 4.9 µm wide, the 0.9 V code gave 2.42 mA at ss_low_hot,
-below its 2.6 mA budget, against 2.69 mA at ss_cold. With 0.18 V across it the
-push device works in its linear region, where the lower mobility at 85 °C
-costs more current than the lower threshold gains. The unit is now 5.4 µm
-wide, which gives 2.66 mA at ss_low_hot and 2.96 mA at ss_cold. At
-ff_high_cold it gives 9.85 mA, and with a loop latency of about 2.37 ns (ring
-period 2.07 ns, push delay 0.24 ns, tap 0.06 ns) the charge quantum is 23 pC,
-within its 28 pC budget.
+The 0.9 V code gives 2.42 mA of push at ss_low_hot, below its 2.6 mA budget,
+against 2.69 mA at ss_cold. With 0.18 V across it the push device works in its
+linear region, where the lower mobility at 85 °C costs more current than the
+lower threshold gains. The push is kept at 4.9 µm units and the case stands
+in the pending list, because the push that meets the budget there costs the
+fast end more than the shortfall costs the slow one.
 
-The wider push costs margin at the fast end. The table compares both widths on
-the loop benches at the 0.9 V code with 2 mA, each run by ``signoff sim`` at
-one corner with ``--at code=9``.
+A 5.4 µm unit was tried. It gives 2.66 mA at ss_low_hot and 2.96 mA at
+ss_cold, and 9.85 mA at ff_high_cold, where the charge quantum is 23 pC
+(loop latency about 2.37 ns), within its 28 pC budget. The table compares
+both widths on the loop benches at the 0.9 V code with 2 mA, each run by
+``signoff sim`` at one corner with ``--at code=9`` (schematic, detector of
+the earlier sizing).
 
 .. list-table::
    :header-rows: 1
@@ -173,11 +174,12 @@ one corner with ``--at code=9``.
      - 0
      - 0
 
-Every row is met with either width. Note that the top of the limit cycle at
-ff_hot now lies 28.5 mV above the code, past the 27 mV swing that the error
-budget allows and 1.5 mV inside the 30 mV band of the recovery and start-up
-rows. The start-up bench at ff_hot with 2 mA still settles at once (0 ns,
-peak 0.928 V).
+Every row is met with either width. With 4.9 µm units the output at
+ss_low_hot stays 20.8 mV or less below the code under 2 mA and recovers from
+the load step at once, so the shortfall costs only margin. With 5.4 µm the
+top of the limit cycle at ff_hot lies 28.5 mV above the code, past the 27 mV
+swing that the error budget allows and 1.5 mV inside the 30 mV band of the
+recovery and start-up rows.
 
 Other blocks
 ------------

@@ -1,14 +1,16 @@
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
+GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic test regulation clean
+.PHONY: all rtl ic layout test regulation clean
 
-all: rtl ic
+all: rtl ic layout
 
 # initial conditions of the decap plates, generated from its netlist
 ic: benches/include/decap_ic.inc benches/include/decap_ic_full.inc
@@ -24,6 +26,12 @@ rtl: $(VVP)
 $(VVP): rtl/test_ctrl.sv rtl/test_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ -s test_ctrl_cosim $^
+
+# the drawn detector, from the kit's PCells
+layout: $(GDS)
+
+$(GDS): layout/detector.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/detector.py $@
 
 # the main job: the regulation bench at tt, every code
 regulation: all

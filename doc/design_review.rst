@@ -106,7 +106,8 @@ First review
        ratio within 0.5 %.
      - 144 identical rhigh units with taps at 80, 90, 103 and 120 units. The
        worst ratio error is 0.139 % at the 0.7 V code.
-     - row error at each code; block bench blk_divider
+     - rows divider_ratio6 to divider_ratio9 on block bench blk_divider at
+       every corner, with the fault divider_swapped_selects
 
 Second review
 -------------
@@ -155,3 +156,119 @@ Second review
        checked with 2 mA at ss_cold.
      - row startup_settle at ss_cold with 2 mA (251 ns at the 0.6 V code);
        the rule stands in the pending list as startup_limiter
+
+Review of the whole regulator
+-----------------------------
+
+The first landing of the whole regulator was read as a designer would, every
+cell, bench and the test register, with scratch runs of its benches at single
+corners. Each case below was run, not only read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - high
+     - The adc_bridge into the test register had in_low at 0.45·VDD and
+       in_high at 0.55·VDD, so every TCK edge passed through X, and Icarus
+       takes 0 to X and X to 1 as two posedges. At ss_cold the dead-zone bench
+       loaded 00001 in place of 00100 (TEST_IN lost), and the tap_out bench
+       never saw TAP_OUT set.
+     - Each bridge has one threshold at VDD/2.
+     - rows deadzone and deadzone_agreement at every corner; row tap_out_peak
+   * - T2
+     - high
+     - A pin tied through 1 kOhm into a few fF of gate is a 1 ps node.
+       ngspice stopped with "timestep too small" at ff_hot on the 0.6 V code
+       (code1, 1.36 µs) and in a ss_cold run on pen0.
+     - Every pin a bench drives carries 1 pF of pad and tester capacitance
+       (ATEST 10 pF) in the shared pin fragments. The test register's outputs
+       are tied straight to VSS in the regulator_core benches, because they
+       are nets of the macro and not pins.
+     - rows error and ripple with every point at three corners
+   * - T3
+     - high
+     - The offset sigma was 4.76 mV against 5 mV, and the extracted detector's
+       samples are a new draw with about 13 % scatter.
+     - The starving PMOS (0.6 by 1.8 µm) and the first inverter (0.6 by
+       0.48 µm) were scaled up 1.44 times in area, so the schematic reads
+       3.96 mV, under the 4.1 mV design target. The slow ring inverters were
+       shortened to keep the ss_cold period and the gap load widened to keep
+       the dead zone. The detector draws 2.2 µA more at tt. The extracted
+       detector reads 4.74 mV from the 30 samples of CI and 4.48 mV from 300,
+       above the design target, which stays listed.
+     - rows offset_sigma and offset_sigma_extracted
+   * - T4
+     - medium
+     - CI took 31 min 24 s against the 30-minute aim, set by the longest runs
+       (tap_out 867 s, the dead-zone bench 433 s of CPU at tt).
+     - The tap_out bench starts with the output at its code and sets TAP_OUT
+       after 205 ns, and the dead-zone ramps run at 0.4 mV per TCK period, so
+       both runs are about half as long. CPU per bench and the CI wall time
+       are recorded in the README.
+     - CI wall time in the README
+   * - T5
+     - medium
+     - The quiescent bench repeated regulator_core's netlist inline to sense
+       the detector's supply, so a change to the cell did not reach the row.
+     - The bench instantiates regulator_core. The detector's share is read
+       from its block bench.
+     - row quiescent; block bench blk_detector
+   * - T6
+     - low
+     - The unloaded start-up past the next push (second review, S2) was not
+       run.
+     - One run at ff_hot, 0.9 V code, no load, past two unloaded pushes, is
+       recorded in the design notes.
+     - bench startup_unloaded (recorded run, outside CI)
+
+Crossings and layout
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - medium
+     - At ss, 1.08 V and 85 °C the push gives 2.42 mA at the 0.9 V code,
+       under its 2.6 mA budget, because the hot device in its linear region
+       is weaker than at ss_cold.
+     - None. A 5.4 µm push unit gives 2.66 mA there but puts the top of the
+       2 mA limit cycle at ff_hot 28.5 mV above the 0.9 V code, past the
+       27 mV swing budget. With the 4.9 µm unit the loop rows are met at
+       that crossing (lowest output 20.8 mV under the code, recovery 0 ns),
+       so the case is listed as pending.
+     - row crossing_push of ``make crossings``; pending row push_crossing
+   * - L1
+     - medium
+     - A channel-routed first draw of the detector put 2.4 fF on each
+       starved node and 4.5 fF on C1 and D1. The ring slowed by 45 % and the
+       trip point moved by +14 mV at tt.
+     - Short channels, Metal1 links between neighbouring columns, control
+       contacts over the starving PMOS and each flop between its clock and
+       data taps give 1.2 fF on each starved node and 2.0 to 2.6 fF on C1,
+       C2, D1 and D2. The extracted ring period is 8.64 ns at ss_cold
+       against the 8 ns budget, which stays listed.
+     - block bench blk_detector on the extracted detector; row
+       offset_sigma_extracted
+   * - L2
+     - low
+     - Each line has one single-finger starving PMOS, so A B A B
+       interdigitation of fingers cannot be drawn without changing the
+       devices.
+     - The three lines are placed side by side, one slice each, in one
+       orientation between dummy halves of a line, so each starving PMOS and
+       first inverter has the same neighbours.
+     - LVS of signoff/detector.toml; fault narrow_starving_pmos

@@ -4,7 +4,8 @@ vref_pin vref_pin 0 0.5
 rref vref_pin vref 10k
 
 * tap source resistance at the 0.9 V code
-vcmp_pin vcmp_pin 0 pwl(0 0.47 20n 0.47 2u 0.53)
+* VCMP sits at VREF first, where the regulating loop holds it, then ramps through both trips.
+vcmp_pin vcmp_pin 0 pwl(0 0.5 200n 0.5 220n 0.47 2.2u 0.53)
 rcmp vcmp_pin vcmp 50k
 
 xdut vdd 0 vref vcmp q1 q2 detector
@@ -14,7 +15,7 @@ xload_q1 q1 0 cparasitic c=9f
 xload_q2 q2 0 cparasitic c=9f
 
 .save v(vdd) v(q1) v(q2) v(vcmp_pin) v(xdut.c1) i(vdd)
-.tran 0.1n 2u 0 uic
+.tran 0.1n 2.2u 0 uic
 
 .control
 run

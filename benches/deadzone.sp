@@ -1,7 +1,7 @@
 deadzone: trip points read through the test register against the detector probed
 .param code = 9
 .param tck_period = 10n
-.param tck_count = 140
+.param tck_count = 100
 .param reset_release = 20n
 vdd vdd 0 {vdd}
 .include $ROOT/benches/include/regulator_pins.inc
@@ -9,42 +9,59 @@ vdd vdd 0 {vdd}
 
 * two loads, LSB first: TEST_IN (00100), then TEST_IN and READ_SEL (10100)
 vten_pin ten_pin 0 pwl(0 0 30n 0 30.1n {vdd} 80n {vdd} 80.1n 0
-+ 750n 0 750.1n {vdd} 800n {vdd} 800.1n 0)
++ 310n 0 310.1n {vdd} 360n {vdd} 360.1n 0)
 vtdi_pin tdi_pin 0 pwl(0 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0
-+ 770n 0 770.1n {vdd} 780n {vdd} 780.1n 0 790n 0 790.1n {vdd} 800n {vdd} 800.1n 0)
++ 330n 0 330.1n {vdd} 340n {vdd} 340.1n 0 350n 0 350.1n {vdd} 360n {vdd} 360.1n 0)
 
 * test pin ramps of 0.4 mV per TCK period, around the Q1 trip and then the Q2 trip
 * Both ramps have the same rate and direction, so the readout latency cancels.
-vatest_pin atest_pin 0 pwl(0 0.487 150n 0.487 700n 0.509
-+ 750n 0.509 750.1n 0.495 850n 0.495 1400n 0.517)
+* The second ramp reaches past a 20 mV dead zone, but the run stops at the Q2 readout.
+vatest_pin atest_pin 0 pwl(0 0.4965 100n 0.4965 310n 0.5049
++ 310.1n 0.4985 370n 0.4985 1000n 0.5237)
 ratest atest_pin atest 1k
 catest atest 0 10p
 
-.save v(vdd) v(atest) v(tdo) v(xdut.test_in) v(xdut.xcore.vcmp) v(xdut.q1) v(xdut.q2)
-.tran 1n 1.4u 0 0.5n uic
+* marks the Q2 readout
+* READ_SEL is latched at 365 ns and TDO follows Q2 from 385 ns, but the 5 pF
+* tester load slows the TDO edge to about 40 ns at tt.
+vq2_read q2_read 0 pwl(0 0 460n 0 460.1n 1)
+
+.csparam half_level={vdd/2}
+
+.save v(vdd) v(atest) v(tdo) v(q2_read) v(xdut.test_in) v(xdut.xcore.vcmp)
++ v(xdut.q1) v(xdut.q2)
+.tran 1n 1u 0 0.5n uic
 
 .control
-run
-let half_level = v(vdd)[0]/2
+* XSPICE would cut trtol to 1, this keeps the step control of the core benches
+set xtrtol=7
 set half = "$&half_level"
+stop when v(q2_read) > 0.5 when v(tdo) < $half
+run
+let end_time = time[length(time)-1]
 
 * both loads must leave TEST_IN set
-meas tran test_in_low min v(xdut.test_in) from=100n to=1.4u
+meas tran test_in_low min v(xdut.test_in) from=100n to=$&end_time
 if test_in_low < half_level
   echo "Error: TEST_IN not held through the ramps"
 end
 
 * test mode readout
-meas tran tdo_q1 when v(tdo)=$half fall=1 td=200n
-meas tran tdo_q2 when v(tdo)=$half fall=1 td=900n
+* The Q1 readout starts at 140 ns, because at ff_hot the loop charges the output
+* past the code before TEST_IN is latched and TDO dips low until about 120 ns.
+meas tran tdo_q1 when v(tdo)=$half fall=1 td=140n
+meas tran tdo_q2 when v(tdo)=$half fall=1 td=460n
+if tdo_q1 > 310e-9
+  echo "Error: Q1 not read before the second load"
+end
 meas tran trip_q1 find v(atest) at=tdo_q1
 meas tran trip_q2 find v(atest) at=tdo_q2
 
 * detector probed directly
 * VCMP carries several mV of kickback each ring period, so it is averaged over
 * the 20 ns before each edge. The ramp moves 0.8 mV in that time on both edges.
-meas tran probe_q1 when v(xdut.q1)=$half fall=1 td=200n
-meas tran probe_q2 when v(xdut.q2)=$half fall=1 td=900n
+meas tran probe_q1 when v(xdut.q1)=$half fall=1 td=140n
+meas tran probe_q2 when v(xdut.q2)=$half fall=1 td=460n
 let window_q1 = probe_q1 - 20e-9
 let window_q2 = probe_q2 - 20e-9
 meas tran vcmp_q1 avg v(xdut.xcore.vcmp) from=$&window_q1 to=$&probe_q1

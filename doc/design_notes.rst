@@ -131,3 +131,26 @@ register's outputs, which are nets of the macro rather than pins, are tied
 straight to VSS in the benches that run regulator_core alone. The ff_hot run
 at the 0.6 V code then completed with an error of +2.6 mV and a ripple of
 25.0 mV (signoff sim of the regulation bench).
+
+Unloaded start-up past the next pushes
+--------------------------------------
+
+An unloaded output rests between the code and the code plus about 1.8 times
+the dead zone, and the second review asked whether it stays within 30 mV of
+the code once the pull has dumped the push surplus. One run of the
+startup_unloaded bench at ff_hot with the 0.9 V code and no load (signoff sim,
+schematic detector, outside CI) settled at once and pushed at 1.86 µs and
+again 0.61 µs later. After settling the output stayed between 0.2 mV below and
+7.4 mV above the code, and within 4.4 mV above it over one push cycle. The
+highest output of the whole run was 12.9 mV above the code.
+
+Quiescent bench with one netlist
+--------------------------------
+
+The quiescent bench repeated regulator_core inline to sense the detector's
+supply apart, so a change to the cell did not reach the row. It now
+instantiates regulator_core, and the detector's share is read from its block
+bench with VCMP held at VREF (27.7 µA at tt, schematic). The bench sets only
+the ring's own node before the run, because the flip-flop's inner nodes do
+not keep their names through extraction, and LOOP_OPEN is held high for the
+first 40 ns while the flip-flops settle.

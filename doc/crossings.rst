@@ -184,19 +184,21 @@ recovery and start-up rows.
 Other blocks
 ------------
 
-The detector, divider, test mux, pull and decap meet their budgets at every
-crossing. The largest dead zone at a crossing is 9.37 mV at ff_high_cold,
-against 10.07 mV at ff_hot and the 14 mV that the unloaded start-up allows at
-the fast end. The test path's leakage at 85 °C moves VCMP by 125 µV at
-ff_low_hot and 146 µV at ff_hot with ATEST at the high rail. The decap follows
-the cap corner alone (905 pF at bcs, 1106 pF at wcs). The start-up peak at
-ff_high_cold with the 0.9 V code and no load is 0.909 V.
+The detector is simulated as its extracted layout in these runs. It meets its
+budgets at every crossing, and its dead zone lies between 4.90 mV
+(ss_low_hot) and 9.25 mV (ff_high_cold). At the CI corners its ring period
+is 8.69 ns at ss_cold, past the 8 ns budget, which stands in the pending
+list, and its trip point at ff_hot is +4.99 mV, at the edge of the ±5 mV
+budget, against +0.97 mV on the schematic. The divider, test mux, pull and
+decap meet their budgets at every crossing. The decap follows the cap corner
+alone (905 pF at bcs, 1106 pF at wcs). The start-up peak at ff_high_cold with
+the 0.9 V code and no load is 0.912 V.
 
 Last run
 --------
 
-Commit 449ca58, run on 2026-12-23 13:30 UTC by ``make crossings``.
-It ran these two commands, which ended with exit status 0 and 0.
+Commit ec540ed, run on 2026-12-23 15:08 UTC by ``make crossings``.
+It ran these two commands, which ended with exit status 1 and 0.
 
 ::
 
@@ -242,38 +244,38 @@ Rows, blocks
    divider_ratio9,tt,-0.00104223,%,schematic
    divider_ratio9,ss_cold,-0.00135782,%,schematic
    divider_ratio9,ff_hot,-0.000400256,%,schematic
-   crossing_period,ss_low_hot,6.8153,ns,schematic
-   crossing_period,ff_high_cold,2.07435,ns,schematic
-   crossing_period,ff_low_hot,3.92902,ns,schematic
-   crossing_period,tt_passives_bcs,3.34207,ns,schematic
-   crossing_period,tt_passives_wcs,3.32856,ns,schematic
-   crossing_period,tt,3.33274,ns,schematic
-   crossing_period,ss_cold,7.38125,ns,schematic
-   crossing_period,ff_hot,2.44158,ns,schematic
-   crossing_deadzone,ss_low_hot,5.1546,mV,schematic
-   crossing_deadzone,ff_high_cold,9.369,mV,schematic
-   crossing_deadzone,ff_low_hot,6.2991,mV,schematic
-   crossing_deadzone,tt_passives_bcs,6.849,mV,schematic
-   crossing_deadzone,tt_passives_wcs,6.7534,mV,schematic
-   crossing_deadzone,tt,6.9721,mV,schematic
-   crossing_deadzone,ss_cold,4.2618,mV,schematic
-   crossing_deadzone,ff_hot,10.0688,mV,schematic
-   crossing_trip,ss_low_hot,-0.1855,mV,schematic
-   crossing_trip,ff_high_cold,-1.2384,mV,schematic
-   crossing_trip,ff_low_hot,0.3742,mV,schematic
-   crossing_trip,tt_passives_bcs,-0.7063,mV,schematic
-   crossing_trip,tt_passives_wcs,-1.5898,mV,schematic
-   crossing_trip,tt,-1.1657,mV,schematic
-   crossing_trip,ss_cold,-0.2773,mV,schematic
-   crossing_trip,ff_hot,0.493,mV,schematic
-   crossing_push,ss_low_hot,2.65929,mA,schematic
-   crossing_push,ff_high_cold,9.84658,mA,schematic
-   crossing_push,ff_low_hot,3.54647,mA,schematic
-   crossing_push,tt_passives_bcs,5.62804,mA,schematic
-   crossing_push,tt_passives_wcs,5.62804,mA,schematic
-   crossing_push,tt,5.62804,mA,schematic
-   crossing_push,ss_cold,2.96138,mA,schematic
-   crossing_push,ff_hot,8.82342,mA,schematic
+   crossing_period,ss_low_hot,7.67782,ns,configured
+   crossing_period,ff_high_cold,1.99815,ns,configured
+   crossing_period,ff_low_hot,4.06997,ns,configured
+   crossing_period,tt_passives_bcs,3.46285,ns,configured
+   crossing_period,tt_passives_wcs,3.46043,ns,configured
+   crossing_period,tt,3.46061,ns,configured
+   crossing_period,ss_cold,8.68584,ns,configured
+   crossing_period,ff_hot,2.27881,ns,configured
+   crossing_deadzone,ss_low_hot,4.9025,mV,configured
+   crossing_deadzone,ff_high_cold,9.2527,mV,configured
+   crossing_deadzone,ff_low_hot,5.8009,mV,configured
+   crossing_deadzone,tt_passives_bcs,6.7197,mV,configured
+   crossing_deadzone,tt_passives_wcs,6.501,mV,configured
+   crossing_deadzone,tt,6.6091,mV,configured
+   crossing_deadzone,ss_cold,3.9582,mV,configured
+   crossing_deadzone,ff_hot,10.0836,mV,configured
+   crossing_trip,ss_low_hot,0.123,mV,configured
+   crossing_trip,ff_high_cold,3.0782,mV,configured
+   crossing_trip,ff_low_hot,1.4788,mV,configured
+   crossing_trip,tt_passives_bcs,0.773,mV,configured
+   crossing_trip,tt_passives_wcs,0.6548,mV,configured
+   crossing_trip,tt,0.66,mV,configured
+   crossing_trip,ss_cold,-0.3427,mV,configured
+   crossing_trip,ff_hot,4.9906,mV,configured
+   crossing_push,ss_low_hot,2.42235,mA,schematic
+   crossing_push,ff_high_cold,8.97295,mA,schematic
+   crossing_push,ff_low_hot,3.23213,mA,schematic
+   crossing_push,tt_passives_bcs,5.1274,mA,schematic
+   crossing_push,tt_passives_wcs,5.1274,mA,schematic
+   crossing_push,tt,5.1274,mA,schematic
+   crossing_push,ss_cold,2.69747,mA,schematic
+   crossing_push,ff_hot,8.04082,mA,schematic
    crossing_pull6,ss_low_hot,0.380925,mA,schematic
    crossing_pull6,ff_high_cold,0.953525,mA,schematic
    crossing_pull6,ff_low_hot,0.545693,mA,schematic
@@ -395,10 +397,10 @@ Rows, blocks
    | Tap ratio error at the 0.7 V code, divider alone | at least -0.5, at most 0.5 | 0.13869 | % | ff_hot | 0.13794 | 0.13869 | met on the schematic |
    | Tap ratio error at the 0.8 V code, divider alone | at least -0.5, at most 0.5 | -0.0011896 | % | ss_cold | -0.0011896 | -0.0003003 | met on the schematic |
    | Tap ratio error at the 0.9 V code, divider alone | at least -0.5, at most 0.5 | -0.0013578 | % | ss_cold | -0.0013578 | -0.00040026 | met on the schematic |
-   | Ring period | at least 1, at most 8 | 7.3812 | ns | ss_cold | 2.0743 | 7.3812 | met on the schematic |
-   | Dead zone at the divided node, detector alone | at least 3, at most 20 | 4.2618 | mV | ss_cold | 4.2618 | 10.069 | met on the schematic |
-   | Trip point less VREF, detector alone | at least -5, at most 5 | -1.5898 | mV | tt_passives_wcs | -1.5898 | 0.493 | met on the schematic |
-   | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.6593 | mA | ss_low_hot | 2.6593 | 9.8466 | met on the schematic |
+   | Ring period | at least 1, at most 8 | 8.6858 | ns | ss_cold | 1.9982 | 8.6858 | missed |
+   | Dead zone at the divided node, detector alone | at least 3, at most 20 | 3.9582 | mV | ss_cold | 3.9582 | 10.084 | met |
+   | Trip point less VREF, detector alone | at least -5, at most 5 | 4.9906 | mV | ff_hot | -0.3427 | 4.9906 | met |
+   | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.4223 | mA | ss_low_hot | 2.4223 | 8.973 | missed on the schematic |
    | Pull current at the 0.6 V code | at least 0.3, at most 4 | 0.38093 | mA | ss_low_hot | 0.38093 | 0.95352 | met on the schematic |
    | Pull current at the 0.7 V code | at least 0.3, at most 4 | 0.39315 | mA | ss_low_hot | 0.39315 | 1.0052 | met on the schematic |
    | Pull current at the 0.8 V code | at least 0.3, at most 4 | 0.40285 | mA | ss_low_hot | 0.40285 | 1.045 | met on the schematic |
@@ -427,22 +429,22 @@ Figures, blocks
    blk_divider tt: tap6_mv=500, ratio_err6_pct=-0.00044542, out_err6_mv=0.0026725, start=0.49999..0.50069, final=0.50557..0.50834, crossing=5.1578e-09..5.1757e-09, settle6_ns=0.12566, tap7_mv=500.69, ratio_err7_pct=0.13817, out_err7_mv=-0.96584, settle7_ns=0.11781, tap8_mv=500, ratio_err8_pct=-0.00090853, out_err8_mv=0.0072683, settle8_ns=0.10783, tap9_mv=500, ratio_err9_pct=-0.0010422, out_err9_mv=0.0093802, idiv_ua=4.5064, settle9_ns=0.10932, ron_tap_kohm=3.7503
    blk_divider ss_cold: tap6_mv=500, ratio_err6_pct=-0.0005908, out_err6_mv=0.0035448, start=0.49999..0.50069, final=0.5056..0.50837, crossing=6.1423e-09..6.4095e-09, settle6_ns=1.3595, tap7_mv=500.69, ratio_err7_pct=0.13794, out_err7_mv=-0.96425, settle7_ns=1.2197, tap8_mv=499.99, ratio_err8_pct=-0.0011896, out_err8_mv=0.0095167, settle8_ns=1.0923, tap9_mv=499.99, ratio_err9_pct=-0.0013578, out_err9_mv=0.012221, idiv_ua=3.4695, settle9_ns=1.1699, ron_tap_kohm=31.218
    blk_divider ff_hot: tap6_mv=500, ratio_err6_pct=-8.8629e-05, out_err6_mv=0.00053177, start=0.5..0.50069, final=0.50555..0.50833, crossing=5.1006e-09..5.1068e-09, settle6_ns=0.05685, tap7_mv=500.69, ratio_err7_pct=0.13869, out_err7_mv=-0.96951, settle7_ns=0.054202, tap8_mv=500, ratio_err8_pct=-0.0003003, out_err8_mv=0.0024024, settle8_ns=0.050603, tap9_mv=500, ratio_err9_pct=-0.00040026, out_err9_mv=0.0036023, idiv_ua=6.6226, settle9_ns=0.051916, ron_tap_kohm=1.5839
-   blk_detector ss_low_hot: first=2.831e-08, last=9.6463e-08, supply=-1.1243e-05, q1_fall=1.0039e-06, q2_fall=1.174e-06, vcmp_q1=0.49981, vcmp_q2=0.50497, period_ns=6.8153, trip_mv=-0.1855, deadzone_mv=5.1546, idet_ua=11.243, energy_fj=82.756
-   blk_detector ff_high_cold: first=9.6763e-09, last=3.042e-08, supply=-5.6035e-05, q1_fall=9.6913e-07, q2_fall=1.2783e-06, vcmp_q1=0.49876, vcmp_q2=0.50813, period_ns=2.0743, trip_mv=-1.2384, deadzone_mv=9.369, idet_ua=56.035, energy_fj=153.43
-   blk_detector ff_low_hot: first=1.6645e-08, last=5.5936e-08, supply=-2.5491e-05, q1_fall=1.0224e-06, q2_fall=1.2302e-06, vcmp_q1=0.50037, vcmp_q2=0.50667, period_ns=3.929, trip_mv=0.3742, deadzone_mv=6.2991, idet_ua=25.491, energy_fj=108.17
-   blk_detector tt_passives_bcs: first=1.4579e-08, last=4.8e-08, supply=-2.7459e-05, q1_fall=9.8669e-07, q2_fall=1.2127e-06, vcmp_q1=0.49929, vcmp_q2=0.50614, period_ns=3.3421, trip_mv=-0.7063, deadzone_mv=6.849, idet_ua=27.459, energy_fj=110.12
-   blk_detector tt_passives_wcs: first=1.4958e-08, last=4.8244e-08, supply=-2.7523e-05, q1_fall=9.5754e-07, q2_fall=1.1804e-06, vcmp_q1=0.49841, vcmp_q2=0.50516, period_ns=3.3286, trip_mv=-1.5898, deadzone_mv=6.7534, idet_ua=27.523, energy_fj=109.94
-   blk_detector tt: first=1.4766e-08, last=4.8093e-08, supply=-2.7531e-05, q1_fall=9.7153e-07, q2_fall=1.2016e-06, vcmp_q1=0.49883, vcmp_q2=0.50581, period_ns=3.3327, trip_mv=-1.1657, deadzone_mv=6.9721, idet_ua=27.531, energy_fj=110.11
-   blk_detector ss_cold: first=3.1244e-08, last=1.0506e-07, supply=-9.3401e-06, q1_fall=1.0008e-06, q2_fall=1.1415e-06, vcmp_q1=0.49972, vcmp_q2=0.50398, period_ns=7.3812, trip_mv=-0.2773, deadzone_mv=4.2618, idet_ua=9.3401, energy_fj=74.457
-   blk_detector ff_hot: first=1.0752e-08, last=3.5168e-08, supply=-5.2813e-05, q1_fall=1.0263e-06, q2_fall=1.3585e-06, vcmp_q1=0.50049, vcmp_q2=0.51056, period_ns=2.4416, trip_mv=0.493, deadzone_mv=10.069, idet_ua=52.813, energy_fj=170.21
-   blk_push ss_low_hot: pen6=8, ipush6_ma=2.6858, pen7=9, ipush7_ma=2.7506, pen8=10, ipush8_ma=2.5917, pen9=14, ipush9_ma=2.6593, ileak_ua=0.0022506, idrv_ua=0.00044682, iopen_ua=0.0022506, iforce_ma=2.8492, istart=0.0059616, istart_ma=5.9616, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.469, tprop_off_ns=0.562, q1_charge=2.2472e-15, supply_charge=-1.4215e-10, output_charge=1.4196e-10, cq1_ff=2.0808, qdrv_pc=0.1951
-   blk_push ff_high_cold: pen6=8, ipush6_ma=7.2439, pen7=9, ipush7_ma=7.7137, pen8=10, ipush8_ma=7.9163, pen9=14, ipush9_ma=9.8466, ileak_ua=0.0010409, idrv_ua=0.0019295, iopen_ua=0.0010409, iforce_ma=10.55, istart=0.015525, istart_ma=15.525, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.211, tprop_off_ns=0.241, q1_charge=3.289e-15, supply_charge=-5.2684e-10, output_charge=5.2658e-10, cq1_ff=2.4917, qdrv_pc=0.2623
-   blk_push ff_low_hot: pen6=8, ipush6_ma=3.7714, pen7=9, ipush7_ma=3.8068, pen8=10, ipush8_ma=3.5225, pen9=14, ipush9_ma=3.5465, ileak_ua=0.048239, idrv_ua=0.025465, iopen_ua=0.048239, iforce_ma=3.7998, istart=0.0085969, istart_ma=8.5969, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.315, tprop_off_ns=0.354, q1_charge=2.5188e-15, supply_charge=-1.8975e-10, output_charge=1.8953e-10, cq1_ff=2.3323, qdrv_pc=0.22
-   blk_push tt_passives_bcs: pen6=8, ipush6_ma=4.5721, pen7=9, ipush7_ma=4.8019, pen8=10, ipush8_ma=4.7914, pen9=14, ipush9_ma=5.628, ileak_ua=0.00066851, idrv_ua=0.00056004, iopen_ua=0.00066851, iforce_ma=6.0301, istart=0.0099354, istart_ma=9.9354, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.299, tprop_off_ns=0.357, q1_charge=2.7306e-15, supply_charge=-3.0103e-10, output_charge=3.0081e-10, cq1_ff=2.2755, qdrv_pc=0.2266
-   blk_push tt_passives_wcs: pen6=8, ipush6_ma=4.5721, pen7=9, ipush7_ma=4.8019, pen8=10, ipush8_ma=4.7914, pen9=14, ipush9_ma=5.628, ileak_ua=0.00066851, idrv_ua=0.00056004, iopen_ua=0.00066851, iforce_ma=6.0301, istart=0.0099354, istart_ma=9.9354, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.299, tprop_off_ns=0.357, q1_charge=2.7306e-15, supply_charge=-3.0103e-10, output_charge=3.0081e-10, cq1_ff=2.2755, qdrv_pc=0.2266
-   blk_push tt: pen6=8, ipush6_ma=4.5721, pen7=9, ipush7_ma=4.8019, pen8=10, ipush8_ma=4.7914, pen9=14, ipush9_ma=5.628, ileak_ua=0.00066851, idrv_ua=0.00056004, iopen_ua=0.00066851, iforce_ma=6.0301, istart=0.0099354, istart_ma=9.9354, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.299, tprop_off_ns=0.357, q1_charge=2.7306e-15, supply_charge=-3.0103e-10, output_charge=3.0081e-10, cq1_ff=2.2755, qdrv_pc=0.2266
-   blk_push ss_cold: pen6=8, ipush6_ma=2.9016, pen7=9, ipush7_ma=2.9955, pen8=10, ipush8_ma=2.853, pen9=14, ipush9_ma=2.9614, ileak_ua=1.4139e-05, idrv_ua=7.7313e-05, iopen_ua=1.4139e-05, iforce_ma=3.1729, istart=0.0063665, istart_ma=6.3665, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.46, tprop_off_ns=0.56, q1_charge=2.2697e-15, supply_charge=-1.5825e-10, output_charge=1.5806e-10, cq1_ff=2.1016, qdrv_pc=0.1925
-   blk_push ff_hot: pen6=8, ipush6_ma=6.5612, pen7=9, ipush7_ma=6.9661, pen8=10, ipush8_ma=7.123, pen9=14, ipush9_ma=8.8234, ileak_ua=0.052501, idrv_ua=0.03071, iopen_ua=0.052501, iforce_ma=9.4537, istart=0.01416, istart_ma=14.16, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.229, tprop_off_ns=0.252, q1_charge=3.2806e-15, supply_charge=-4.7208e-10, output_charge=4.7181e-10, cq1_ff=2.4853, qdrv_pc=0.2685
+   blk_detector ss_low_hot: first=3.3218e-08, last=1.1e-07, supply=-1.3518e-05, q1_fall=1.2141e-06, q2_fall=1.3758e-06, vcmp_q1=0.50012, vcmp_q2=0.50503, period_ns=7.6778, trip_mv=0.123, deadzone_mv=4.9025, idet_ua=13.518, energy_fj=112.09
+   blk_detector ff_high_cold: first=1.0348e-08, last=3.033e-08, supply=-7.0022e-05, q1_fall=1.3116e-06, q2_fall=1.6169e-06, vcmp_q1=0.50308, vcmp_q2=0.51233, period_ns=1.9982, trip_mv=3.0782, deadzone_mv=9.2527, idet_ua=70.022, energy_fj=184.69
+   blk_detector ff_low_hot: first=1.8451e-08, last=5.915e-08, supply=-3.0298e-05, q1_fall=1.2588e-06, q2_fall=1.4502e-06, vcmp_q1=0.50148, vcmp_q2=0.50728, period_ns=4.07, trip_mv=1.4788, deadzone_mv=5.8009, idet_ua=30.298, energy_fj=133.18
+   blk_detector tt_passives_bcs: first=1.6202e-08, last=5.083e-08, supply=-3.3918e-05, q1_fall=1.2355e-06, q2_fall=1.4573e-06, vcmp_q1=0.50077, vcmp_q2=0.50749, period_ns=3.4628, trip_mv=0.773, deadzone_mv=6.7197, idet_ua=33.918, energy_fj=140.94
+   blk_detector tt_passives_wcs: first=1.6849e-08, last=5.1453e-08, supply=-3.4045e-05, q1_fall=1.2316e-06, q2_fall=1.4461e-06, vcmp_q1=0.50065, vcmp_q2=0.50716, period_ns=3.4604, trip_mv=0.6548, deadzone_mv=6.501, idet_ua=34.045, energy_fj=141.37
+   blk_detector tt: first=1.6527e-08, last=5.1133e-08, supply=-3.4054e-05, q1_fall=1.2318e-06, q2_fall=1.4499e-06, vcmp_q1=0.50066, vcmp_q2=0.50727, period_ns=3.4606, trip_mv=0.66, deadzone_mv=6.6091, idet_ua=34.054, energy_fj=141.42
+   blk_detector ss_cold: first=3.8e-08, last=1.2486e-07, supply=-1.1071e-05, q1_fall=1.1987e-06, q2_fall=1.3293e-06, vcmp_q1=0.49966, vcmp_q2=0.50362, period_ns=8.6858, trip_mv=-0.3427, deadzone_mv=3.9582, idet_ua=11.072, energy_fj=103.86
+   blk_detector ff_hot: first=1.1096e-08, last=3.3885e-08, supply=-6.641e-05, q1_fall=1.3747e-06, q2_fall=1.7074e-06, vcmp_q1=0.50499, vcmp_q2=0.51507, period_ns=2.2788, trip_mv=4.9906, deadzone_mv=10.084, idet_ua=66.41, energy_fj=199.76
+   blk_push ss_low_hot: pen6=8, ipush6_ma=2.4461, pen7=9, ipush7_ma=2.5052, pen8=10, ipush8_ma=2.3606, pen9=14, ipush9_ma=2.4223, ileak_ua=0.0020576, idrv_ua=0.00044681, iopen_ua=0.0020576, iforce_ma=2.5954, istart=0.0054282, istart_ma=5.4282, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2506e-06, tprop_on_ns=0.456, tprop_off_ns=0.54, q1_charge=2.2478e-15, supply_charge=-1.2953e-10, output_charge=1.2935e-10, cq1_ff=2.0813, qdrv_pc=0.1808
+   blk_push ff_high_cold: pen6=8, ipush6_ma=6.6003, pen7=9, ipush7_ma=7.0286, pen8=10, ipush8_ma=7.2136, pen9=14, ipush9_ma=8.973, ileak_ua=0.00096462, idrv_ua=0.0019295, iopen_ua=0.00096462, iforce_ma=9.6139, istart=0.014143, istart_ma=14.143, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.204, tprop_off_ns=0.232, q1_charge=3.2898e-15, supply_charge=-4.8017e-10, output_charge=4.7993e-10, cq1_ff=2.4923, qdrv_pc=0.243
+   blk_push ff_low_hot: pen6=8, ipush6_ma=3.4366, pen7=9, ipush7_ma=3.469, pen8=10, ipush8_ma=3.2102, pen9=14, ipush9_ma=3.2321, ileak_ua=0.044448, idrv_ua=0.025465, iopen_ua=0.044448, iforce_ma=3.463, istart=0.0078321, istart_ma=7.8321, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.304, tprop_off_ns=0.34, q1_charge=2.544e-15, supply_charge=-1.7296e-10, output_charge=1.7276e-10, cq1_ff=2.3556, qdrv_pc=0.204
+   blk_push tt_passives_bcs: pen6=8, ipush6_ma=4.1647, pen7=9, ipush7_ma=4.3742, pen8=10, ipush8_ma=4.3649, pen9=14, ipush9_ma=5.1274, ileak_ua=0.00061532, idrv_ua=0.00056005, iopen_ua=0.00061532, iforce_ma=5.4936, istart=0.0090481, istart_ma=9.0481, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.29, tprop_off_ns=0.342, q1_charge=2.7307e-15, supply_charge=-2.7431e-10, output_charge=2.741e-10, cq1_ff=2.2756, qdrv_pc=0.2099
+   blk_push tt_passives_wcs: pen6=8, ipush6_ma=4.1647, pen7=9, ipush7_ma=4.3742, pen8=10, ipush8_ma=4.3649, pen9=14, ipush9_ma=5.1274, ileak_ua=0.00061532, idrv_ua=0.00056005, iopen_ua=0.00061532, iforce_ma=5.4936, istart=0.0090481, istart_ma=9.0481, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.29, tprop_off_ns=0.342, q1_charge=2.7307e-15, supply_charge=-2.7431e-10, output_charge=2.741e-10, cq1_ff=2.2756, qdrv_pc=0.2099
+   blk_push tt: pen6=8, ipush6_ma=4.1647, pen7=9, ipush7_ma=4.3742, pen8=10, ipush8_ma=4.3649, pen9=14, ipush9_ma=5.1274, ileak_ua=0.00061532, idrv_ua=0.00056005, iopen_ua=0.00061532, iforce_ma=5.4936, istart=0.0090481, istart_ma=9.0481, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.29, tprop_off_ns=0.342, q1_charge=2.7307e-15, supply_charge=-2.7431e-10, output_charge=2.741e-10, cq1_ff=2.2756, qdrv_pc=0.2099
+   blk_push ss_cold: pen6=8, ipush6_ma=2.6425, pen7=9, ipush7_ma=2.7282, pen8=10, ipush8_ma=2.5986, pen9=14, ipush9_ma=2.6975, ileak_ua=1.2897e-05, idrv_ua=7.7308e-05, iopen_ua=1.2897e-05, iforce_ma=2.8902, istart=0.0057967, istart_ma=5.7967, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2506e-06, tprop_on_ns=0.447, tprop_off_ns=0.539, q1_charge=2.2702e-15, supply_charge=-1.4419e-10, output_charge=1.4401e-10, cq1_ff=2.1021, qdrv_pc=0.1786
+   blk_push ff_hot: pen6=8, ipush6_ma=5.9786, pen7=9, ipush7_ma=6.3477, pen8=10, ipush8_ma=6.491, pen9=14, ipush9_ma=8.0408, ileak_ua=0.048366, idrv_ua=0.03071, iopen_ua=0.048366, iforce_ma=8.6152, istart=0.012901, istart_ma=12.901, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.221, tprop_off_ns=0.242, q1_charge=3.2809e-15, supply_charge=-4.3027e-10, output_charge=4.3003e-10, cq1_ff=2.4855, qdrv_pc=0.2491
    blk_pull ss_low_hot: ipull6_ma=0.38093, ipull7_ma=0.39315, ipull8_ma=0.40285, ipull9_ma=0.41094, ileak_ua=0.00025932, idrv_ua=0.00010346, iopen_ua=0.00025932, q2_fall=5.094e-09, q2_rise=1.5101e-08, gate_rise=5.2542e-09, gate_fall=1.5299e-08, tprop_on_ns=0.16018, tprop_off_ns=0.19823, tprop_ns=0.19823, q2_charge=1.5294e-15, supply_charge=-1.2517e-14, cq2_ff=1.4161, qdrv_pc=0.012517
    blk_pull ff_high_cold: ipull6_ma=0.95352, ipull7_ma=1.0052, ipull8_ma=1.045, ipull9_ma=1.0765, ileak_ua=0.0001915, idrv_ua=0.00045143, iopen_ua=0.0001915, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.1465e-09, gate_fall=1.5164e-08, tprop_on_ns=0.070058, tprop_off_ns=0.08445, tprop_ns=0.08445, q2_charge=2.1756e-15, supply_charge=-1.6278e-14, cq2_ff=1.6482, qdrv_pc=0.016278
    blk_pull ff_low_hot: ipull6_ma=0.54569, ipull7_ma=0.57158, ipull8_ma=0.59182, ipull9_ma=0.60825, ileak_ua=0.0085374, idrv_ua=0.0063865, iopen_ua=0.0085374, q2_fall=5.0853e-09, q2_rise=1.5087e-08, gate_rise=5.1867e-09, gate_fall=1.5208e-08, tprop_on_ns=0.10144, tprop_off_ns=0.12113, tprop_ns=0.12113, q2_charge=1.695e-15, supply_charge=-1.3161e-14, cq2_ff=1.5694, qdrv_pc=0.013161
@@ -471,10 +473,10 @@ Figures, blocks
    row divider_ratio7, met on the schematic: 0.138693 % (at least -0.5, at most 0.5) at ff_hot; 8 values from 0.13794 to 0.13869
    row divider_ratio8, met on the schematic: -0.00118957 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0011896 to -0.0003003
    row divider_ratio9, met on the schematic: -0.00135782 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0013578 to -0.00040026
-   row crossing_period, met on the schematic: 7.38125 ns (at least 1, at most 8) at ss_cold; 8 values from 2.0743 to 7.3812
-   row crossing_deadzone, met on the schematic: 4.2618 mV (at least 3, at most 20) at ss_cold; 8 values from 4.2618 to 10.069
-   row crossing_trip, met on the schematic: -1.5898 mV (at least -5, at most 5) at tt_passives_wcs; 8 values from -1.5898 to 0.493
-   row crossing_push, met on the schematic: 2.65929 mA (at least 2.6) at ss_low_hot; 8 values from 2.6593 to 9.8466
+   row crossing_period, missed: 8.68584 ns (at least 1, at most 8) at ss_cold; 8 values from 1.9982 to 8.6858, 1 outside
+   row crossing_deadzone, met: 3.9582 mV (at least 3, at most 20) at ss_cold; 8 values from 3.9582 to 10.084
+   row crossing_trip, met: 4.9906 mV (at least -5, at most 5) at ff_hot; 8 values from -0.3427 to 4.9906
+   row crossing_push, missed on the schematic: 2.42235 mA (at least 2.6) at ss_low_hot; 8 values from 2.4223 to 8.973, 1 outside
    row crossing_pull6, met on the schematic: 0.380925 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.38093 to 0.95352
    row crossing_pull7, met on the schematic: 0.393145 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.39315 to 1.0052
    row crossing_pull8, met on the schematic: 0.402847 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.40285 to 1.045
@@ -489,7 +491,7 @@ Figures, blocks
    row crossing_mux_test, met on the schematic: 0.105333 uV (at least -250, at most 250) at ss_low_hot; 8 values from -0.0034713 to 0.10533
    row crossing_mux_tap_out, met on the schematic: 1.49589 uV (at least -250, at most 250) at ff_hot; 8 values from -0.20497 to 1.4959
    row crossing_decap, met on the schematic: 904.9976 pF (at least 900) at ff_high_cold; 8 values from 905 to 1106.1
-   Not a sign-off. Schematic of detector, divider, testmux, push, pull and 1 more; runs in build/crossings/blocks/spec
+   Not a sign-off. Schematic of divider, testmux, push, pull, decap; runs in build/crossings/blocks/spec
 
 Rows, startup
 ~~~~~~~~~~~~~~~~
@@ -498,29 +500,31 @@ Rows, startup
    :header-rows: 1
 
    row,where,value,unit,netlist
-   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.908674,V,schematic
+   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9116054,V,schematic
+   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.911605,V,schematic
    startup_settle,ff_high_cold code=9.0 load_ma=0.0,0.0,ns,schematic
    startup_oscillator,ff_high_cold code=9.0 load_ma=0.0,1.0,,schematic
-   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.908674,V,schematic
+   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9116054,V,schematic
+   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.911605,V,schematic
 
 ::
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Highest output during start-up | at most 1 | 0.90867 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.90867 | 0.90867 | met on the schematic |
+   | Highest output during start-up | at most 1 | 0.91161 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9116 | 0.91161 | met on the schematic |
    | From the supply crossing 1.08 V until the output stays within 30 mV of its code | at most 1000 | 0 | ns | ff_high_cold code=9.0 load_ma=0.0 | 0 | 0 | met on the schematic |
    | Ring oscillator running after start-up (1 when it completes two periods in the last 100 ns) | at least 1 | 1 |  | ff_high_cold code=9.0 load_ma=0.0 | 1 | 1 | met on the schematic |
-   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.90867 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.90867 | 0.90867 | met on the schematic |
+   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.91161 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9116 | 0.91161 | met on the schematic |
 
 Figures, startup
 ~~~~~~~~~~~~~~~~~~~
 
 ::
 
-   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.90867, supply_ok=8.1818e-07, ring_edges=1.9059e-06, settle_ns=0, osc_running=1
-   row startup_peak, met on the schematic: 0.908674 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0
+   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.9116..0.91161, supply_ok=8.1818e-07, ring_edges=1.9048e-06, settle_ns=0, osc_running=1
+   row startup_peak, met on the schematic: 0.9116054 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9116 to 0.91161
    row startup_settle, met on the schematic: 0 ns (at most 1000) at ff_high_cold code=9.0 load_ma=0.0
    row startup_oscillator, met on the schematic: 1 (at least 1) at ff_high_cold code=9.0 load_ma=0.0
-   row crossing_startup_peak, met on the schematic: 0.908674 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0
-   Not a sign-off. Schematic of divider, testmux, detector, push, pull and 1 more; runs in build/crossings/startup/spec
+   row crossing_startup_peak, met on the schematic: 0.9116054 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9116 to 0.91161
+   Not a sign-off. Schematic of divider, testmux, push, pull, decap; runs in build/crossings/startup/spec
 

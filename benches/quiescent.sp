@@ -75,7 +75,10 @@ let turns = 0
 * Q1 can leave the operating point high, and a stop on the first point leaves no
 * time vector to index, so the first stop waits 1 ns.
 stop when time > 1n when v(q1) > $rise
-tran 1n $&run_end 0 0.4n
+
+* With the extracted detector a 0.4 ns step cap stopped at 82 ns with "timestep
+* too small", so the step is capped at 0.3 ns.
+tran 1n $&run_end 0 0.3n
 while turns lt 1000
   let last = length(time) - 1
   let now = time[last]

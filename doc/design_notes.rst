@@ -154,3 +154,17 @@ bench with VCMP held at VREF (27.7 µA at tt, schematic). The bench sets only
 the ring's own node before the run, because the flip-flop's inner nodes do
 not keep their names through extraction, and LOOP_OPEN is held high for the
 first 40 ns while the flip-flops settle.
+
+Quiescent run stopped with the extracted detector
+-------------------------------------------------
+
+The first CI run with the extracted detector in place (commit e7d7245) gave no
+quiescent figure, because ngspice stopped with "timestep too small" at 82 ns.
+The same deck had completed on the schematic detector. With the step capped
+at 0.3 ns instead of 0.4 ns the run completes (36.6 µA at tt, signoff sim),
+and a 1 kOhm source on LOOP_OPEN also let it complete (41.4 µA). The two
+figures differ because each run measures a different push cycle. With the
+extracted detector one push event follows the last after only 0.11 to
+0.20 µs, against 1.97 µs with the schematic detector, so the no-load output
+cycles through pull and push far more often. The cause is not found yet, and
+the case stands in the pending list.

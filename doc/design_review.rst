@@ -128,7 +128,7 @@ Second review
      - The test register opens the loop whenever TAP_OUT is set, and the tester
        forces VOUT for this reading.
      - row tap_out_peak (tap_out bench, complete regulator, 10 pF on
-       ATEST, tt); open, because the bench does not yet see TAP_OUT set
+       ATEST, tt), 0.904 V with the loop held open under TAP_OUT
    * - S2
      - medium
      - An unloaded output rests up to the code plus 1.8 times the dead zone
@@ -208,10 +208,11 @@ corners. Each case below was run, not only read.
      - medium
      - CI took 31 min 24 s against the 30-minute aim, set by the longest runs
        (tap_out 867 s, the dead-zone bench 433 s of CPU at tt).
-     - The tap_out bench starts with the output at its code and sets TAP_OUT
-       after 205 ns, and the dead-zone ramps run at 0.4 mV per TCK period, so
-       both runs are about half as long. CPU per bench and the CI wall time
-       are recorded in the README.
+     - The tap_out bench starts with the output at its code, sets TAP_OUT at
+       125 ns and ends at 340 ns. The dead-zone ramps run at 0.4 mV per TCK
+       period and the run stops itself at the Q2 readout. Both keep the
+       core benches' step control. CI took 17 min 51 s with the extracted
+       detector, and the run time of each bench is in the README.
      - CI wall time in the README
    * - T5
      - medium
@@ -224,8 +225,9 @@ corners. Each case below was run, not only read.
      - low
      - The unloaded start-up past the next push (second review, S2) was not
        run.
-     - One run at ff_hot, 0.9 V code, no load, past two unloaded pushes, is
-       recorded in the design notes.
+     - One run at ff_hot, 0.9 V code, no load, past two unloaded pushes,
+       stayed between 0.2 mV below and 7.4 mV above the code after settling
+       (schematic detector), recorded in the design notes.
      - bench startup_unloaded (recorded run, outside CI)
 
 Crossings and layout

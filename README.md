@@ -31,47 +31,97 @@ line gated by VCMP and a second VREF line with a slightly heavier starved node.
 One flop samples the comparison edge on the first reference tap (C1), the other
 on the later tap (C2). The gap between C1 and C2 is a fixed fraction of the
 starved delay, so the dead zone follows I/gm of the starving device. The push
-trips at the code and the dead zone lies above it.
+trips at the code and the dead zone lies above it. The detector is drawn by
+`layout/detector.py` (31.19 by 14.26 µm, 445 µm²), and every bench of the
+regulator simulates its extracted netlist (capacitance only).
+
+![detector layout](doc/detector_layout.png)
 
 ## Results
 
-All figures below are from the schematic (no extracted layout, no model).
-They come from `.ci/run` on a clean clone of commit e739a46 (`signoff run
-signoff/regulator.toml`, 27 min 17 s of wall time on 8 cores, 119 min of CPU),
-except the test-mode dead zone, which is from `signoff sim
-signoff/regulator.toml deadzone --corner tt` on the dead-zone bench of commit
-5f67e86. The verdict of that run was SIGNOFF FAIL. A second `.ci/run` on a
-clean clone of 5f67e86 ended SIGNOFF OPEN in 31 min 24 s of wall time, with
-the dead-zone bench giving no value at two of three corners: the rows below marked open
-are listed in `signoff/pending` with their reasons, and the parts not built yet
-(model, logic bench, flow, layout, faults, datasheet) are listed there too.
+The figures below come from `.ci/run` on a clean clone of commit c60ec1f
+with an empty HOME and nothing beside the clone (`make test`, which runs
+`signoff run` on `signoff/detector.toml` and `signoff/regulator.toml`).
+It ended SIGNOFF PASS for the detector and SIGNOFF OPEN for the regulator,
+with every failure on the pending list, in 17 min 51 s of wall time on 8
+cores (the landing before, with the longer test-mode benches, took 31 min 24 s).
+Every loop figure is from the regulator's schematic with the extracted
+detector in place. The offset rows are on the detector alone. The model, the
+test logic's bench and flow, two planted faults and the datasheet are not built
+yet, and they stand in `signoff/pending` with the other open items.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −0.4 / −2.2 / −1.4 / +0.4 mV | −8.2 / −7.9 / −8.8 / −9.2 mV | no value / +2.7 / +2.6 / +4.1 mV | met at tt; open at ff_hot 0.6 V (simulator stop) |
-| ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 15.1 / 20.5 mV | 30.6 / 27.5 mV | no value / 34.9 mV | open at ff_hot 0.6 V (simulator stop) |
-| droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 12.2 / 16.2 mV | 29.2 / 28.6 mV | 14.0 / 17.6 mV | met |
-| recovery within 30 mV | 200 ns | 0 / 0 ns | 0 / 0 ns | 0 / 0 ns | met |
-| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 32.8 µA, detector 28.1 µA | | | met, stretch missed |
-| offset sigma at VCMP, 30 samples | 5 mV | 4.76 mV | | | met (design target 4.1 mV) |
-| start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.620, 0.610 / 0.913, 0.911 V | 0.628, 0.607 / 0.917, 0.904 V | 0.622, 0.622 / 0.913, 0.923 V | met |
-| start-up settle from VDD at 1.08 V | 1000 ns | 27, 92 / 22, 65 ns | 99, 251 / 90, 178 ns | 0, 31 / 0, 15 ns | met |
-| oscillator running after start-up | 1 | 1 | 1 | 1 | met |
-| dead zone through the test mode | 3 to 20 mV | 6.99 mV | no value | | open at ss_cold (TEST_IN lost) |
-| test mode against direct probe | ±2 mV | +0.05 mV | no value | | open |
-| start-up of the complete regulator, TRST_N on its pull-down (own row) | 1.0 V, every mode line low | 0.912 V, mode lines low | | | met |
-| output peak with TAP_OUT set (own row) | 1.0 V | no value | | | open (bench) |
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −2.1 / −3.2 / −2.5 / −0.3 mV | −11.0 / −10.9 / −12.5 / −10.8 mV | +2.4 / +4.6 / +5.4 / +8.7 mV | schematic, extracted detector | met |
+| ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 23.6 / 21.2 mV | 33.7 / 31.5 mV | 24.7 / 36.0 mV | schematic, extracted detector | met, stretch met |
+| droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 15.2 / 11.5 mV | 39.7 / 32.7 mV | 14.9 / 16.7 mV | schematic, extracted detector | met |
+| recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 25 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
+| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 36.6 µA (detector 27.7 µA on its block bench, schematic) | | | schematic, extracted detector | met, stretch missed |
+| offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (extracted, both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
+| start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.611, 0.610 / 0.916, 0.910 V | 0.625, 0.608 / 0.924, 0.906 V | 0.620, 0.617 / 0.914, 0.930 V | schematic, extracted detector | met |
+| start-up settle from VDD at 1.08 V, same points | 1000 ns | 0, 80 / 0, 51 ns | 97, 249 / 89, 177 ns | 0, 33 / 0, 17 ns | schematic, extracted detector | met |
+| oscillator running after start-up | 1 | 1 | 1 | 1 | schematic, extracted detector | met |
+| dead zone through the test mode | 3 to 20 mV | 6.80 mV | 3.60 mV | 9.59 mV | schematic, extracted detector | met |
+| test mode against direct probe | ±2 mV | +0.17 mV | −0.25 mV | −0.24 mV | schematic, extracted detector | met |
+| start-up of the complete regulator, TRST_N on its pull-down (own rows) | 1.0 V, every mode line low | 0.916 V, mode lines low | | | schematic, extracted detector | met |
+| output peak with TAP_OUT set (own row) | 1.0 V | 0.904 V | | | schematic, extracted detector | met |
+| tap ratio error, 0.6 / 0.7 / 0.8 / 0.9 V codes (own rows) | ±0.5 % | 0.000 / +0.138 / −0.001 / −0.001 % | −0.001 / +0.138 / −0.001 / −0.001 % | 0.000 / +0.139 / 0.000 / 0.000 % | divider schematic | met |
+| model ripple against transistors | ±20 % | not built | | | | open |
+| test logic bench, reset test, flow route and four slacks | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | | | open |
 
-The ring period is 3.33 ns at tt, 7.42 ns at ss_cold and 2.44 ns at ff_hot
-(regulation bench). At 2 mA the output swings between 8 and 14 mV below the
-code and 7 to 13 mV above it at tt, and reaches 23.5 mV below the code at
-ss_cold. On the detector's block bench the trip point lies within 1.2 mV of
-VREF and the dead zone at VCMP is 4.3, 7.0 and 10.1 mV at ss_cold, tt and
-ff_hot (scratch runs of the same netlist, not in CI).
+The ring period is 3.44 ns at tt, 8.65 ns at ss_cold and 2.27 ns at ff_hot
+(regulation bench). At 2 mA the output swings from 11.0 to 15.9 mV below the
+code to 9.7 to 10.9 mV above it at tt, reaches 28.6 mV below the code at
+ss_cold and 28.1 mV above the 0.9 V code at ff_hot.
 
-CPU time of one run at tt in that CI run: regulation 245 s, loadstep 131 s,
-startup 150 to 160 s, quiescent 261 s, offset 9 s a sample, startup_reset
-405 s, tap_out 867 s. The dead-zone bench of commit 5f67e86 takes 433 s.
+These figures moved when the extracted detector went in, against the
+schematic detector of the same sizes. The ring period at ss_cold rose from
+7.86 to 8.65 ns (8 ns budget, listed), the lowest output at ss_cold fell from
+about 23.5 to 28.6 mV below the code, the error at ss_cold moved from about
+−9 to −12.5 mV, and the recovery at ss_cold and the 0.6 V code rose from 0 to
+25 ns. The offset sigma rose from 3.96 to 4.74 mV (30 samples, 4.48 mV from
+300), above the 4.1 mV design target. The no-load push events of the quiescent
+bench came 1.97 µs apart on the schematic detector and 0.11 µs apart on the
+extracted one (listed). The schematic figures are from `signoff sim` runs at
+single corners.
+
+The drawn detector passes the kit's KLayout DRC and LVS, and `signoff run
+signoff/detector.toml` ends SIGNOFF PASS with an extracted offset sigma of
+4.74 mV. On its block bench at tt the extracted detector gives a period of
+3.46 ns, a trip point of +0.63 mV, a 6.61 mV dead zone and 33.5 µA, against
+3.08 ns, −1.28 mV, 6.98 mV and 29.7 µA on the schematic (`signoff sim` of
+blk_detector with and without `--schematic`).
+
+Each block's shortest bench also runs outside CI at five crossings of the
+ranges (`make crossings`, record in `doc/crossings.rst`, extracted detector).
+Every block meets its budget there except the push, which gives 2.42 mA at
+the 0.9 V code at ss, 1.08 V, 85 °C against 2.6 mA (listed). The start-up peak
+at ff, 1.32 V, 0 °C is 0.912 V. An unloaded start-up at ff_hot past two push
+events (`signoff sim signoff/regulator.toml startup_unloaded --corner ff_hot`,
+schematic detector, outside CI) stays between 0.2 mV below and 7.4 mV above
+the code after settling, and 12.9 mV above it at most.
+
+Run time of each bench in that CI run, one thread a run (wall time of each
+run, from its files):
+
+| bench | runs | longest run | all runs |
+|---|---|---|---|
+CPU_| mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −2.1 / −3.2 / −2.5 / −0.3 mV | −11.0 / −10.9 / −12.5 / −10.8 mV | +2.4 / +4.6 / +5.4 / +8.7 mV | schematic, extracted detector | met |
+| ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 23.6 / 21.2 mV | 33.7 / 31.5 mV | 24.7 / 36.0 mV | schematic, extracted detector | met, stretch met |
+| droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 15.2 / 11.5 mV | 39.7 / 32.7 mV | 14.9 / 16.7 mV | schematic, extracted detector | met |
+| recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 25 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
+| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 36.6 µA (detector 27.7 µA on its block bench, schematic) | | | schematic, extracted detector | met, stretch missed |
+| offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (extracted, both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
+| start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.611, 0.610 / 0.916, 0.910 V | 0.625, 0.608 / 0.924, 0.906 V | 0.620, 0.617 / 0.914, 0.930 V | schematic, extracted detector | met |
+| start-up settle from VDD at 1.08 V, same points | 1000 ns | 0, 80 / 0, 51 ns | 97, 249 / 89, 177 ns | 0, 33 / 0, 17 ns | schematic, extracted detector | met |
+| oscillator running after start-up | 1 | 1 | 1 | 1 | schematic, extracted detector | met |
+| dead zone through the test mode | 3 to 20 mV | 6.80 mV | 3.60 mV | 9.59 mV | schematic, extracted detector | met |
+| test mode against direct probe | ±2 mV | +0.17 mV | −0.25 mV | −0.24 mV | schematic, extracted detector | met |
+| start-up of the complete regulator, TRST_N on its pull-down (own rows) | 1.0 V, every mode line low | 0.916 V, mode lines low | | | schematic, extracted detector | met |
+| output peak with TAP_OUT set (own row) | 1.0 V | 0.904 V | | | schematic, extracted detector | met |
+| tap ratio error, 0.6 / 0.7 / 0.8 / 0.9 V codes (own rows) | ±0.5 % | 0.000 / +0.138 / −0.001 / −0.001 % | −0.001 / +0.138 / −0.001 / −0.001 % | 0.000 / +0.139 / 0.000 / 0.000 % | divider schematic | met |
+| model ripple against transistors | ±20 % | not built | | | | open |
+| test logic bench, reset test, flow route and four slacks | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | | | open |
 
 ## Running it
 
@@ -80,11 +130,12 @@ ngspice 45, Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`):
 
 | command | what it does |
 |---|---|
-| `make regulation` | builds the test logic, then runs the regulation bench at tt for every code and prints its figures |
+| `make regulation` | builds the test logic and the detector's layout, then runs the regulation bench at tt for every code and prints its figures |
 | `make test` | builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs every block bench at the five crossings and the CI corners, and the start-up bench at ff, 1.32 V, 0 °C, and rewrites `doc/crossings.rst` (outside CI, about 10 minutes on 2 cores) |
 
-`.ci/run` installs what is missing (make, Python, Icarus Verilog, ngspice) and
-runs `make test` with an empty HOME.
+`.ci/run` installs what is missing (make, Python, Icarus Verilog, ngspice and
+the klayout Python module) and runs `make test` with an empty HOME.
 
 The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to
@@ -98,10 +149,11 @@ with its figure and reason.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and regulator_core and regulator |
 | rtl/ | the test register and its d_cosim wrapper |
-| benches/ | ngspice benches, block benches in benches/blocks/, shared pin fragments in benches/include/ |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | unit tests and their cases |
-| doc/ | the design review table and the design notes |
+| benches/ | ngspice benches, block benches in benches/blocks/, shared pin fragments in benches/include/, the crossings configuration |
+| layout/ | the klayout.db script of the detector and the script of its picture |
+| signoff/ | the configurations of the regulator and the drawn detector, the locked limits copies and the pending list |
+| tests/ | unit tests and their cases, and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes, the crossings record and the layout picture |
 
 ## Pins
 

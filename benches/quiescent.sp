@@ -2,36 +2,7 @@ quiescent: supply current over one push cycle, 0.9 V code, no load
 .param code=9
 vdd vdd 0 {vdd}
 
-* tied pins follow the supply through 1 kOhm
-.param code1 = {code >= 8 ? 1 : 0}
-.param code0 = {(code == 7 || code == 9) ? 1 : 0}
-.include $ROOT/benches/include/push_table.inc
-
-rhigh_code1 vdd code1 {code1 ? 1k : 10Meg}
-rlow_code1 code1 0 {code1 ? 10Meg : 1k}
-rhigh_code0 vdd code0 {code0 ? 1k : 10Meg}
-rlow_code0 code0 0 {code0 ? 10Meg : 1k}
-rhigh_pen3 vdd pen3 {pen3 ? 1k : 10Meg}
-rlow_pen3 pen3 0 {pen3 ? 10Meg : 1k}
-rhigh_pen2 vdd pen2 {pen2 ? 1k : 10Meg}
-rlow_pen2 pen2 0 {pen2 ? 10Meg : 1k}
-rhigh_pen1 vdd pen1 {pen1 ? 1k : 10Meg}
-rlow_pen1 pen1 0 {pen1 ? 10Meg : 1k}
-rhigh_pen0 vdd pen0 {pen0 ? 1k : 10Meg}
-rlow_pen0 pen0 0 {pen0 ? 10Meg : 1k}
-
-* reference from the bench
-vref_pin vref_pin 0 0.5
-rref vref_pin vref 10k
-
-* pad and tester capacitance of each pin
-cpad_code1 code1 0 1p
-cpad_code0 code0 0 1p
-cpad_pen3 pen3 0 1p
-cpad_pen2 pen2 0 1p
-cpad_pen1 pen1 0 1p
-cpad_pen0 pen0 0 1p
-cpad_vref vref 0 1p
+.include $ROOT/benches/include/tied_pins.inc
 
 * test pin idle, with its pin and cable capacitance
 ratest atest 0 1k

@@ -8,10 +8,7 @@ rtck tck 0 1k
 rtdi tdi 0 1k
 rten ten 0 1k
 rtrst trst_n 0 1k
-cpad_tck tck 0 1p
-cpad_tdi tdi 0 1p
-cpad_ten ten 0 1p
-cpad_trst trst_n 0 1p
+.include $ROOT/benches/include/test_pads.inc
 ratest atest 0 1k
 catest atest 0 10p
 

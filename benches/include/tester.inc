@@ -10,9 +10,4 @@ rtck tck_pin tck 1k
 rtdi tdi_pin tdi 1k
 rten ten_pin ten 1k
 rtrst trst_pin trst_n 1k
-
-* pad and tester capacitance
-cpad_tck tck 0 1p
-cpad_tdi tdi 0 1p
-cpad_ten ten 0 1p
-cpad_trst trst_n 0 1p
+.include $ROOT/benches/include/test_pads.inc

@@ -138,11 +138,12 @@ Unloaded start-up past the next pushes
 An unloaded output rests between the code and the code plus about 1.8 times
 the dead zone, and the second review asked whether it stays within 30 mV of
 the code once the pull has dumped the push surplus. One run of the
-startup_unloaded bench at ff_hot with the 0.9 V code and no load (signoff sim,
-schematic detector, outside CI) settled at once and pushed at 1.86 µs and
-again 0.61 µs later. After settling the output stayed between 0.2 mV below and
-7.4 mV above the code, and within 4.4 mV above it over one push cycle. The
-highest output of the whole run was 12.9 mV above the code.
+startup_unloaded bench at ff_hot with the 0.9 V code and no load (signoff sim
+on commit ccebf78, extracted detector, outside CI) settled at once and pushed
+at 1.29 µs and again 0.50 µs later. After settling the output stayed between
+2.4 and 6.6 mV above the code. The highest output of the whole run was
+14.3 mV above the code. An earlier run with the smaller schematic detector
+gave 0.2 mV below to 7.4 mV above the code after settling.
 
 Quiescent bench with one netlist
 --------------------------------
@@ -150,7 +151,8 @@ Quiescent bench with one netlist
 The quiescent bench repeated regulator_core inline to sense the detector's
 supply apart, so a change to the cell did not reach the row. It now
 instantiates regulator_core, and the detector's share is read from its block
-bench with VCMP held at VREF (27.7 µA at tt, schematic). The bench sets only
+bench with VCMP held at VREF (34.1 µA at tt extracted, 29.8 µA on the
+schematic, signoff sim on commit ccebf78). The bench sets only
 the ring's own node before the run, because the flip-flop's inner nodes do
 not keep their names through extraction, and LOOP_OPEN is held high for the
 first 40 ns while the flip-flops settle.
@@ -165,6 +167,10 @@ at 0.3 ns instead of 0.4 ns the run completes (36.6 µA at tt, signoff sim),
 and a 1 kOhm source on LOOP_OPEN also let it complete (41.4 µA). The two
 figures differ because each run measures a different push cycle. With the
 extracted detector one push event follows the last after only 0.11 to
-0.20 µs, against 1.97 µs with the schematic detector, so the no-load output
-cycles through pull and push far more often. The cause is not found yet, and
-the case stands in the pending list.
+0.20 µs, against 1.97 µs with the earlier, smaller schematic detector. The
+bench is also still fragile. With the schematic detector of the present sizes
+and the 0.3 ns cap it stopped with "timestep too small" at 736 ns (node vref,
+signoff sim on commit ccebf78 with ``--schematic``). The stops and resumes of
+the event search may be what leaves ngspice with such short steps, and a run
+over a fixed window with the events found afterwards is the next thing to
+try. The cause is not found yet, and the case stands in the pending list.

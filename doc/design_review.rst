@@ -226,8 +226,9 @@ corners. Each case below was run, not only read.
      - The unloaded start-up past the next push (second review, S2) was not
        run.
      - One run at ff_hot, 0.9 V code, no load, past two unloaded pushes,
-       stayed between 0.2 mV below and 7.4 mV above the code after settling
-       (schematic detector), recorded in the design notes.
+       stayed between 2.4 and 6.6 mV above the code after settling and
+       14.3 mV above it at most (extracted detector), recorded in the design
+       notes.
      - bench startup_unloaded (recorded run, outside CI)
 
 Crossings and layout

@@ -56,7 +56,7 @@ yet, and they stand in `signoff/pending` with the other open items.
 | ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 23.6 / 21.2 mV | 33.7 / 31.5 mV | 24.7 / 36.0 mV | schematic, extracted detector | met, stretch met |
 | droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 15.2 / 11.5 mV | 39.7 / 32.7 mV | 14.9 / 16.7 mV | schematic, extracted detector | met |
 | recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 25 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
-| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 36.6 µA (detector 27.7 µA on its block bench, schematic) | | | schematic, extracted detector | met, stretch missed |
+| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 36.6 µA (detector 34.1 µA on its block bench, extracted) | | | schematic, extracted detector | met, stretch missed |
 | offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (extracted, both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
 | start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.611, 0.610 / 0.916, 0.910 V | 0.625, 0.608 / 0.924, 0.906 V | 0.620, 0.617 / 0.914, 0.930 V | schematic, extracted detector | met |
 | start-up settle from VDD at 1.08 V, same points | 1000 ns | 0, 80 / 0, 51 ns | 97, 249 / 89, 177 ns | 0, 33 / 0, 17 ns | schematic, extracted detector | met |
@@ -74,54 +74,51 @@ The ring period is 3.44 ns at tt, 8.65 ns at ss_cold and 2.27 ns at ff_hot
 code to 9.7 to 10.9 mV above it at tt, reaches 28.6 mV below the code at
 ss_cold and 28.1 mV above the 0.9 V code at ff_hot.
 
-These figures moved when the extracted detector went in, against the
-schematic detector of the same sizes. The ring period at ss_cold rose from
-7.86 to 8.65 ns (8 ns budget, listed), the lowest output at ss_cold fell from
-about 23.5 to 28.6 mV below the code, the error at ss_cold moved from about
-−9 to −12.5 mV, and the recovery at ss_cold and the 0.6 V code rose from 0 to
-25 ns. The offset sigma rose from 3.96 to 4.74 mV (30 samples, 4.48 mV from
-300), above the 4.1 mV design target. The no-load push events of the quiescent
-bench came 1.97 µs apart on the schematic detector and 0.11 µs apart on the
-extracted one (listed). The schematic figures are from `signoff sim` runs at
-single corners.
+These figures moved with the resized and extracted detector. The ring
+period at ss_cold is 8.65 ns, against 7.86 ns for the schematic detector of
+the same sizes (8 ns budget, listed). Against the landing before, whose
+detector was schematic and smaller, the lowest output at ss_cold fell from
+23.5 to 28.6 mV below the code, the error at ss_cold moved from about −9 to
+−12.5 mV, and the recovery at ss_cold and the 0.6 V code rose from 0 to
+25 ns. The offset sigma is 4.74 mV extracted against 3.96 mV on the schematic
+of the same sizes (30 samples; 4.48 mV from 300 extracted samples), above
+the 4.1 mV design target. The no-load push events of the quiescent bench came
+1.97 µs apart with the earlier, smaller schematic detector and 0.11 µs apart
+with the extracted one (listed). The schematic figures are from `signoff sim`
+runs at single corners.
 
 The drawn detector passes the kit's KLayout DRC and LVS, and `signoff run
 signoff/detector.toml` ends SIGNOFF PASS with an extracted offset sigma of
 4.74 mV. On its block bench at tt the extracted detector gives a period of
-3.46 ns, a trip point of +0.63 mV, a 6.61 mV dead zone and 33.5 µA, against
-3.08 ns, −1.28 mV, 6.98 mV and 29.7 µA on the schematic (`signoff sim` of
-blk_detector with and without `--schematic`).
+3.46 ns, a trip point of +0.66 mV, a 6.61 mV dead zone and 34.1 µA with VCMP
+at VREF, against 3.07 ns, −1.38 mV, 7.07 mV and 29.8 µA on the schematic
+(`signoff sim` of blk_detector on commit ccebf78, with and without
+`--schematic`).
 
 Each block's shortest bench also runs outside CI at five crossings of the
 ranges (`make crossings`, record in `doc/crossings.rst`, extracted detector).
 Every block meets its budget there except the push, which gives 2.42 mA at
 the 0.9 V code at ss, 1.08 V, 85 °C against 2.6 mA (listed). The start-up peak
 at ff, 1.32 V, 0 °C is 0.912 V. An unloaded start-up at ff_hot past two push
-events (`signoff sim signoff/regulator.toml startup_unloaded --corner ff_hot`,
-schematic detector, outside CI) stays between 0.2 mV below and 7.4 mV above
-the code after settling, and 12.9 mV above it at most.
+events (`signoff sim signoff/regulator.toml startup_unloaded --corner ff_hot`
+on commit ccebf78, extracted detector, outside CI) settles at once and stays
+between 2.4 and 6.6 mV above the code after settling, and 14.3 mV above it at
+most.
 
 Run time of each bench in that CI run, one thread a run (wall time of each
 run, from its files):
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-CPU_| mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −2.1 / −3.2 / −2.5 / −0.3 mV | −11.0 / −10.9 / −12.5 / −10.8 mV | +2.4 / +4.6 / +5.4 / +8.7 mV | schematic, extracted detector | met |
-| ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 23.6 / 21.2 mV | 33.7 / 31.5 mV | 24.7 / 36.0 mV | schematic, extracted detector | met, stretch met |
-| droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 15.2 / 11.5 mV | 39.7 / 32.7 mV | 14.9 / 16.7 mV | schematic, extracted detector | met |
-| recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 25 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
-| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 36.6 µA (detector 27.7 µA on its block bench, schematic) | | | schematic, extracted detector | met, stretch missed |
-| offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (extracted, both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
-| start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.611, 0.610 / 0.916, 0.910 V | 0.625, 0.608 / 0.924, 0.906 V | 0.620, 0.617 / 0.914, 0.930 V | schematic, extracted detector | met |
-| start-up settle from VDD at 1.08 V, same points | 1000 ns | 0, 80 / 0, 51 ns | 97, 249 / 89, 177 ns | 0, 33 / 0, 17 ns | schematic, extracted detector | met |
-| oscillator running after start-up | 1 | 1 | 1 | 1 | schematic, extracted detector | met |
-| dead zone through the test mode | 3 to 20 mV | 6.80 mV | 3.60 mV | 9.59 mV | schematic, extracted detector | met |
-| test mode against direct probe | ±2 mV | +0.17 mV | −0.25 mV | −0.24 mV | schematic, extracted detector | met |
-| start-up of the complete regulator, TRST_N on its pull-down (own rows) | 1.0 V, every mode line low | 0.916 V, mode lines low | | | schematic, extracted detector | met |
-| output peak with TAP_OUT set (own row) | 1.0 V | 0.904 V | | | schematic, extracted detector | met |
-| tap ratio error, 0.6 / 0.7 / 0.8 / 0.9 V codes (own rows) | ±0.5 % | 0.000 / +0.138 / −0.001 / −0.001 % | −0.001 / +0.138 / −0.001 / −0.001 % | 0.000 / +0.139 / 0.000 / 0.000 % | divider schematic | met |
-| model ripple against transistors | ±20 % | not built | | | | open |
-| test logic bench, reset test, flow route and four slacks | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | | | open |
+| regulation | 12 | 282 s | 2235 s |
+| startup | 12 | 245 s | 1869 s |
+| loadstep | 6 | 194 s | 738 s |
+| startup_reset | 1 | 446 s | 446 s |
+| deadzone | 3 | 181 s | 351 s |
+| offset (regulator) | 30 | 11 s | 236 s |
+| quiescent | 1 | 87 s | 87 s |
+| tap_out | 1 | 56 s | 56 s |
+| blk_divider | 3 | 5 s | 12 s |
 
 ## Running it
 

@@ -211,7 +211,7 @@ corners. Each case below was run, not only read.
      - The tap_out bench starts with the output at its code, sets TAP_OUT at
        125 ns and ends at 340 ns. The dead-zone ramps run at 0.4 mV per TCK
        period and the run stops itself at the Q2 readout. Both keep the
-       core benches' step control. CI took 17 min 51 s with the extracted
+       core benches' step control. CI took 16 min 49 s with the extracted
        detector, and the run time of each bench is in the README.
      - CI wall time in the README
    * - T5

@@ -39,12 +39,14 @@ regulator simulates its extracted netlist (capacitance only).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c60ec1f
+The figures below come from `.ci/run` on a clean clone of commit bad345d
 with an empty HOME and nothing beside the clone (`make test`, which runs
 `signoff run` on `signoff/detector.toml` and `signoff/regulator.toml`).
 It ended SIGNOFF PASS for the detector and SIGNOFF OPEN for the regulator,
-with every failure on the pending list, in 17 min 51 s of wall time on 8
+with every failure on the pending list, in 16 min 49 s of wall time on 8
 cores (the landing before, with the longer test-mode benches, took 31 min 24 s).
+An earlier run on commit c60ec1f gave the same figures in 17 min 51 s, and the
+run times per bench below are from it.
 Every loop figure is from the regulator's schematic with the extracted
 detector in place. The offset rows are on the detector alone. The model, the
 test logic's bench and flow, two planted faults and the datasheet are not built

@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic layout test regulation crossings clean
+.PHONY: all rtl ic layout test regulation crossings plots clean
 
 all: rtl ic layout
 
@@ -80,6 +80,10 @@ crossings: all
 	  done; \
 	} >> $(CROSSINGS_OUT)/record.rst
 	cp $(CROSSINGS_OUT)/record.rst $(RECORD)
+
+# datasheet plots from fresh runs of the CI benches, outside CI
+plots: all
+	python3 doc/plots.py
 
 test: all
 	python3 -m unittest discover -s tests

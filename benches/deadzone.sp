@@ -38,6 +38,12 @@ set xtrtol=7
 set half = "$&half_level"
 stop when v(q2_read) > 0.5 when v(tdo) < $half
 run
+
+* waveform for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata waveform.txt v(atest) v(xdut.xcore.vcmp) v(tdo) v(xdut.q1) v(xdut.q2)
+
 let end_time = time[length(time)-1]
 
 * both loads must leave TEST_IN set

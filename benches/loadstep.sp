@@ -13,6 +13,11 @@ vtarget target 0 {code/10}
 
 .control
 run
+
+* waveform for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata waveform.txt v(vout) v(target)
 let code_v = v(target)[0]
 let step_time = 0.6e-6
 meas tran vout_step avg v(vout) from=0.5u to=0.6u

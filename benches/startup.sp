@@ -12,6 +12,11 @@ vtarget target 0 {code/10}
 
 .control
 run
+
+* waveform for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata waveform.txt v(vout) v(vdd) v(target)
 let code_v = v(target)[0]
 let supply = v(vdd)[length(v(vdd))-1]
 let half_level = supply/2

@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic layout test regulation crossings clean
+.PHONY: all rtl ic layout test regulation logic crossings clean
 
 all: rtl ic layout
 
@@ -36,6 +36,10 @@ $(GDS): layout/detector.py
 # the main job: the regulation bench at tt, every code
 regulation: all
 	$(SIGNOFF) sim signoff/regulator.toml regulation --corner tt --at code=6,7,8,9
+
+# the test register's bench and reset test in Icarus, logs in build/logic
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic IVERILOG=$(IVERILOG) sh tb/run.sh
 
 # block benches at the crossings of the ranges, outside CI
 # The CI corners run alongside for comparison. The run rewrites the record

@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic layout test regulation crossings clean
+.PHONY: all rtl ic layout test regulation crossings flow flow_picture clean
 
 all: rtl ic layout
 
@@ -80,6 +80,14 @@ crossings: all
 	  done; \
 	} >> $(CROSSINGS_OUT)/record.rst
 	cp $(CROSSINGS_OUT)/record.rst $(RECORD)
+
+# the test register through the stock OpenROAD flow, in build/flow
+flow:
+	sh flow/run.sh
+
+# the routing view that the flow saves at its end
+flow_picture: flow
+	cp $(BUILD)/flow/reports/ihp-sg13g2/test_ctrl/base/final_routing.webp.png doc/test_ctrl_layout.png
 
 test: all
 	python3 -m unittest discover -s tests

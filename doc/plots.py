@@ -69,19 +69,23 @@ def label_of(key):
 
 
 def plot_loadstep(runs, target):
-    figure, axes = plt.subplots(figsize=(6.4, 3.4))
-    for key, wave in runs.items():
-        time_ns = wave["time"] * 1e9
-        error_mv = (wave["v(vout)"] - wave["v(target)"]) * 1e3
-        shown = (time_ns > 550) & (time_ns < 800)
-        style = "-" if "code_9" in key else "--"
-        axes.plot(time_ns[shown], error_mv[shown], style, lw=0.9,
-                  color=COLOURS[corner_of(key)], label=label_of(key))
-    axes.axvline(600, color="grey", lw=0.6)
-    axes.set_xlabel("time (ns), load steps from 0.2 to 2 mA at 600 ns")
-    axes.set_ylabel("VOUT less the code (mV)")
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
+    figure, panels = plt.subplots(1, 2, figsize=(7.2, 3.2), sharey=True)
+    for axes, code in zip(panels, ("6", "9")):
+        for key, wave in runs.items():
+            if f"code_{code}" not in key:
+                continue
+            time_ns = wave["time"] * 1e9
+            error_mv = (wave["v(vout)"] - wave["v(target)"]) * 1e3
+            shown = (time_ns > 550) & (time_ns < 800)
+            axes.plot(time_ns[shown], error_mv[shown], lw=0.9,
+                      color=COLOURS[corner_of(key)], label=corner_of(key))
+        axes.axvline(600, color="grey", lw=0.6)
+        axes.set_title(f"0.{code} V code", fontsize=9)
+        axes.set_xlabel("time (ns)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("VOUT less the code (mV)")
+    panels[0].legend(fontsize=7)
+    figure.suptitle("load step from 0.2 to 2 mA in 1 ns at 600 ns", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
 
@@ -111,9 +115,11 @@ def plot_deadzone(runs, target):
         ramp.plot(time_ns, (wave["v(atest)"] - 0.5) * 1e3, color=colour, lw=0.9,
                   label=label_of(key))
         readout.plot(time_ns, wave["v(tdo)"], color=colour, lw=0.9)
+    ramp.set_ylim(-6, 26)
     ramp.set_ylabel("ATEST less 0.5 V (mV)")
     ramp.legend(fontsize=6)
     readout.set_ylabel("TDO (V)")
+    readout.set_xlim(80, None)
     readout.set_xlabel("time (ns), Q1 read until 310 ns, then Q2 with READ_SEL set")
     for axes in (ramp, readout):
         axes.grid(alpha=0.3)

@@ -17,64 +17,56 @@ xdut vdd 0 vout vref code1 code0 pen3 pen2 pen1 pen0 atest
 + loop_open 0 0 0 q1 q2 regulator_core
 .include $ROOT/cells/regulator_core.sp
 
-* start in the dead zone, just above the push trip
-* The operating point holds these nodes, because under uic the decap's inner
-* plates and the kit's MOS capacitors ignore .ic. The ring is broken at RING2,
-* and the flip-flops settle in the first ring periods while LOOP_OPEN is high.
+* The ring is broken at RING2, and the flip-flops settle in the first ring
+* periods while LOOP_OPEN is high. The decap's plates are left at zero, so the
+* push charges the output to its code in about 0.4 us and the first push burst
+* after that comes near 1.4 us at tt.
 .ic v(vout)=0.8995
 .ic v(xdut.xdetector.ring2)={vdd}
 .csparam rise_level={vdd/2} fall_level={0.1*vdd}
 
 .save v(q1) i(vdd)
 
+.tran 1n 4.5u 0 0.3n uic
+
 .control
-* The tap creeps through the trip by microvolts a period, so Q1 leaves each
-* decision as a burst of runts over a few periods. A push event is the first rise
-* through half the supply after Q1 has stayed below 10% for 100 ns.
+run
+
+* Without load the pushes come in bursts about 0.4 us long, 0.15 to 0.25 us
+* apart, and the bursts about 2.4 us apart. A push event is the first rise
+* through half the supply after Q1 has stayed below 10% for 0.5 us, so the
+* current is averaged over whole bursts, from one to the last in the run.
 let settle = 50n
-let quiet = 100n
-let run_end = 5u
-set rise = "$&rise_level"
-set fall = "$&fall_level"
-
-* run from rise to fall until the second push event
+let quiet = 0.5u
+let points = length(time)
 let events = 0
-let last_fall = 0
 let push_first = 0
-let push_next = 0
-let turns = 0
-* Q1 can leave the operating point high, and a stop on the first point leaves no
-* time vector to index, so the first stop waits 1 ns.
-stop when time > 1n when v(q1) > $rise
-
-* With the extracted detector a 0.4 ns step cap stopped at 82 ns with "timestep
-* too small", so the step is capped at 0.3 ns.
-tran 1n $&run_end 0 0.3n
-while turns lt 1000
-  let last = length(time) - 1
-  let now = time[last]
-  let ended = (v(q1)[last] lt rise_level) + (now gt run_end - 1n)
-  if ended
-    break
-  end
-  let fresh = (now - last_fall gt quiet)*(now gt settle)
-  if fresh
-    let events = events + 1
-    if events = 1
-      let push_first = now
-    else
-      let push_next = now
-      break
+let push_last = 0
+let last_fall = 0
+let waiting = 1
+let index = 0
+while index lt points
+  let now = time[index]
+  if waiting
+    let rising = (v(q1)[index] gt rise_level)*(now gt 1e-9)
+    if rising
+      let waiting = 0
+      let fresh = (now - last_fall gt quiet)*(now gt settle)
+      if fresh
+        let events = events + 1
+        if events = 1
+          let push_first = now
+        end
+        let push_last = now
+      end
+    end
+  else
+    if v(q1)[index] lt fall_level
+      let waiting = 1
+      let last_fall = now
     end
   end
-  delete all
-  stop when v(q1) < $fall
-  resume
-  let last_fall = time[length(time) - 1]
-  delete all
-  stop when v(q1) > $rise
-  resume
-  let turns = turns + 1
+  let index = index + 1
 end
 echo "events = $&events"
 
@@ -83,9 +75,9 @@ echo "events = $&events"
 if events lt 2
   echo "Error: fewer than two push events in the run"
 else
-  meas tran supply avg i(vdd) from=$&push_first to=$&push_next
+  meas tran supply avg i(vdd) from=$&push_first to=$&push_last
   let iq_ua = -supply*1e6
-  let cycle_us = (push_next - push_first)*1e6
+  let cycle_us = (push_last - push_first)/(events - 1)*1e6
   echo "iq_ua = $&iq_ua"
   echo "cycle_us = $&cycle_us"
 end

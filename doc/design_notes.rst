@@ -174,3 +174,24 @@ signoff sim on commit ccebf78 with ``--schematic``). The stops and resumes of
 the event search may be what leaves ngspice with such short steps, and a run
 over a fixed window with the events found afterwards is the next thing to
 try. The cause is not found yet, and the case stands in the pending list.
+
+Quiescent cycle was an artefact of the event search
+---------------------------------------------------
+
+The quiescent bench found its push events by stopping the transient at each
+crossing of Q1 and resuming it. With the extracted detector it reported events
+0.11 to 0.20 µs apart and 36.6 µA at tt. One plain run of 4.5 µs at tt, with
+Q1 and VOUT written out (signoff sim on commit 3ae4320 with a scratch copy of
+the deck), showed the real pattern. The pushes come in bursts of about 0.4 µs
+whose pushes are 0.15 to 0.25 µs apart, and the bursts come about 2.4 µs
+apart. The stop-and-resume search had measured from one push of a burst to the
+next, and one such run had also stopped with "timestep too small".
+
+The bench now runs one fixed window of 4.5 µs and finds the events afterwards.
+An event is the first rise of Q1 after it has stayed low for 0.5 µs, so the
+current is averaged from the start of one burst to the start of the next. It
+reads 43.3 µA over a cycle of 2.43 µs at tt (signoff sim, extracted detector),
+against the 50 µA limit. The run takes about 8 minutes. A first try of the
+window search gave no events, because ngspice read ``(now gt 1n)`` inside an
+``if`` as one vector name, ``nowgt1n``. Each condition is now computed with
+``let`` first.

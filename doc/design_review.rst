@@ -275,3 +275,68 @@ Crossings and layout
        orientation between dummy halves of a line, so each starving PMOS and
        first inverter has the same neighbours.
      - LVS of signoff/detector.toml; fault narrow_starving_pmos
+
+Model, test logic and flow
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - medium
+     - The tap_out bench ends 215 ns after TAP_OUT is set, so the settling of
+       ATEST with 10 pF on the pin and its error against VTAP were measured
+       by no row in CI.
+     - Own rows tap_out_error (±250 µV) and tap_out_settle (10 µs or less) on
+       the test mux's block bench, with a 50 kOhm tap source and 10 pF on
+       ATEST, at every corner. A tester reads ATEST 10 µs after the load.
+       signoff sim at tt, ss_cold and ff_hot gave −0.08, −0.20 and +1.50 µV,
+       and 2.28, 5.15 and 2.09 µs.
+     - rows tap_out_error, tap_out_settle
+   * - M2
+     - low
+     - The plan limits the push to its smallest group until the first HOLD if
+       the start-up peak at the 0.9 V code exceeds 0.97 V anywhere.
+     - None needed. The peak is 0.930 V at most at the CI corners and 0.912 V
+       at ff, 1.32 V, 0 °C, so no limiter is built.
+     - rows startup_peak; start-up bench of ``make crossings``
+   * - M3
+     - low
+     - In Icarus, TRST_N held low from time zero by an initial value gives no
+       falling edge, so the asynchronous reset never acts and the outputs stay
+       unknown until the first TCK edge. On silicon the reset is a level.
+     - The reset test asserts TRST_N by an edge from every power-up state it
+       tries (inputs driven, unknown, toggling, TCK unknown). In the regulator
+       the pin starts low through its pull-down and the bridges, and the
+       mode lines are low after the supply ramp.
+     - row logic_reset; row reset_startup_mode
+   * - M4
+     - low
+     - At 30 % utilisation the core of the test register is too narrow for the
+       platform's TopMetal2 power straps, and the flow stops in the power grid
+       (PDN-0185).
+     - The core is placed at 25 % utilisation.
+     - rows flow_route and the four slack rows
+   * - M5
+     - low
+     - The detailed router skips the LEF58_ENCLOSURE rules of the contacts and
+       vias (DRT-0349), so its zero violations are against its own rule set.
+       No KLayout DRC of the routed test register is run.
+     - None. The routed block is not part of the macro's drawn views yet.
+     - row flow_route
+   * - M6
+     - medium
+     - The quiescent bench's stop-and-resume search for push events measured
+       from one push of a no-load burst to the next, 0.11 to 0.20 µs, and
+       gave 36.6 µA at tt. With the schematic detector it also stopped with
+       "timestep too small".
+     - One fixed 4.5 µs window, with the events found afterwards. An event is
+       the first push after 0.5 µs without one, so a whole burst cycle is
+       averaged: 43.3 µA over 2.43 µs at tt (signoff sim, extracted detector).
+     - row quiescent

@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic layout test regulation crossings clean
+.PHONY: all rtl ic layout test regulation crossings model-profiles clean
 
 all: rtl ic layout
 
@@ -80,6 +80,19 @@ crossings: all
 	  done; \
 	} >> $(CROSSINGS_OUT)/record.rst
 	cp $(CROSSINGS_OUT)/record.rst $(RECORD)
+
+# the model over long load profiles, with parameters from a fresh run of its bench, outside CI
+# The bench runs two ngspice processes of its own, so the corners run one at a time.
+MODEL_OUT := $(BUILD)/model_profiles
+MODEL_SIM := $(SIGNOFF) sim signoff/regulator.toml model --corner $(CI_CORNERS) -j 1
+MODEL_RECORD := doc/model_profiles.rst
+
+model-profiles: all
+	rm -rf $(MODEL_OUT)
+	mkdir -p $(MODEL_OUT)
+	$(MODEL_SIM) --out $(MODEL_OUT)/run > $(MODEL_OUT)/sim.log 2>&1; echo $$? > $(MODEL_OUT)/sim.status
+	python3 -m model.profiles --run $(MODEL_OUT)/run --record $(MODEL_RECORD) \
+	  --command '$(MODEL_SIM) --out $(MODEL_OUT)/run' --status "$$(cat $(MODEL_OUT)/sim.status)"
 
 test: all
 	python3 -m unittest discover -s tests

@@ -92,7 +92,7 @@ model-profiles: all
 	mkdir -p $(MODEL_OUT)
 	$(MODEL_SIM) --out $(MODEL_OUT)/run > $(MODEL_OUT)/sim.log 2>&1; echo $$? > $(MODEL_OUT)/sim.status
 	python3 -m model.profiles --run $(MODEL_OUT)/run --record $(MODEL_RECORD) \
-	  --command '$(MODEL_SIM) --out $(MODEL_OUT)/run' --status "$$(cat $(MODEL_OUT)/sim.status)"
+	  --command '$(MODEL_SIM) --out $(MODEL_OUT)/run' --status "$$(cat $(MODEL_OUT)/sim.status)" --log $(MODEL_OUT)/sim.log
 
 test: all
 	python3 -m unittest discover -s tests

@@ -98,6 +98,7 @@ def main(arguments=None):
     options.add_argument("--record", required=True, help="reStructuredText record to write")
     options.add_argument("--command", default="", help="the signoff sim command that made the run")
     options.add_argument("--status", default="", help="exit status of that command")
+    options.add_argument("--log", help="what that command printed, copied into the record")
     options = options.parse_args(arguments)
 
     rows = []
@@ -148,6 +149,15 @@ def main(arguments=None):
     if options.command:
         lines += [f"The parameters came from this command, which ended with exit status "
                   f"{options.status or 'unknown'}::", "", f"   {options.command}", ""]
+    if options.log:
+        try:
+            with open(options.log) as handle:
+                printed = handle.read().splitlines()
+        except OSError as error:
+            failures.append(f"no log of the signoff run ({error.strerror})")
+            printed = []
+        if printed:
+            lines += ["It printed::", ""] + [f"   {line}" for line in printed] + [""]
     lines += [f"The profiles took {elapsed:.0f} s. Low and high are the extremes of VOUT against",
               "the code, mean is its mean error, and outside is the time spent more than 30 mV from",
               "the code.", ""]

@@ -131,10 +131,11 @@ ngspice 45, Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`):
 |---|---|
 | `make regulation` | builds the test logic and the detector's layout, then runs the regulation bench at tt for every code and prints its figures |
 | `make test` | builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
+| `make model-profiles` | runs the model bench at the three CI corners and then the model over three long load profiles, and rewrites `doc/model_profiles.rst` (outside CI, about 8 minutes on 2 cores) |
 | `make crossings` | runs every block bench at the five crossings and the CI corners, and the start-up bench at ff, 1.32 V, 0 °C, and rewrites `doc/crossings.rst` (outside CI, about 10 minutes on 2 cores) |
 
-`.ci/run` installs what is missing (make, Python, Icarus Verilog, ngspice and
-the klayout Python module) and runs `make test` with an empty HOME.
+`.ci/run` installs what is missing (make, Python, Icarus Verilog, ngspice, the
+klayout Python module and numpy) and runs `make test` with an empty HOME.
 
 The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to
@@ -148,6 +149,7 @@ with its figure and reason.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and regulator_core and regulator |
 | rtl/ | the test register and its d_cosim wrapper |
+| model/ | the Python model of output error and its command bench, described in `doc/model.rst` |
 | benches/ | ngspice benches, block benches in benches/blocks/, shared pin fragments in benches/include/, the crossings configuration |
 | layout/ | the klayout.db script of the detector and the script of its picture |
 | signoff/ | the configurations of the regulator and the drawn detector, the locked limits copies and the pending list |

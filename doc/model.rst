@@ -121,7 +121,7 @@ response margin (0 ns or more) at every corner.
 Results
 -------
 
-The figures below come from ``make model-profiles`` on commit a8635af
+The figures below come from ``make model-profiles`` on commit ed1fecc
 (``signoff sim`` of the model bench at the three corners, detector
 extracted). The transistor figures are those of the CI run of bad345d in the
 README, except the tt ripple, which the bench ran itself.
@@ -159,9 +159,11 @@ transistors do not, and reads the ripple 10 % high.
 
 The model recovery at ss_cold and the 0.6 V code is 323 ns, because the
 model's limit cycle at 2 mA reaches 30.5 mV below the code (28.6 mV in the
-transistors), so no row is put on it. Over the long profiles the model puts
-the ss_cold output at the 0.6 V code up to 34 mV above the code at light
-load, for about 130 ns of each 40 us profile (``doc/model_profiles.rst``).
+transistors), so no row is put on it. Over the long profiles at ss_cold
+and the 0.6 V code the model lifts the output up to 34 mV above the code at
+light load, takes it 30.7 mV below the code in the bursts, and leaves it
+more than 30 mV from the code for 111 to 132 ns of each profile
+(``doc/model_profiles.rst``).
 
 ``signoff sim`` judges the row model_ripple, which holds at tt alone, at
 every corner it is given, so a run at ss_cold or ff_hot reports it as not

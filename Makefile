@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic layout test regulation logic flow flow_picture crossings plots clean
+.PHONY: all rtl ic layout test regulation logic flow flow_picture crossings model-profiles plots clean
 
 all: rtl ic layout
 
@@ -96,6 +96,19 @@ flow_picture: flow
 # datasheet plots from fresh runs of the CI benches, outside CI
 plots: all
 	python3 doc/plots.py
+
+# the model over long load profiles, with parameters from a fresh run of its bench, outside CI
+# The bench runs two ngspice processes of its own, so the corners run one at a time.
+MODEL_OUT := $(BUILD)/model_profiles
+MODEL_SIM := $(SIGNOFF) sim signoff/regulator.toml model --corner $(CI_CORNERS) -j 1
+MODEL_RECORD := doc/model_profiles.rst
+
+model-profiles: all
+	rm -rf $(MODEL_OUT)
+	mkdir -p $(MODEL_OUT)
+	$(MODEL_SIM) --out $(MODEL_OUT)/run > $(MODEL_OUT)/sim.log 2>&1; echo $$? > $(MODEL_OUT)/sim.status
+	python3 -m model.profiles --run $(MODEL_OUT)/run --record $(MODEL_RECORD) \
+	  --command '$(MODEL_SIM) --out $(MODEL_OUT)/run' --status "$$(cat $(MODEL_OUT)/sim.status)" --log $(MODEL_OUT)/sim.log
 
 test: all
 	python3 -m unittest discover -s tests

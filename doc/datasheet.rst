@@ -1,0 +1,316 @@
+cento-rail: digital push-pull linear regulator for IHP SG13G2
+============================================================
+
+cento-rail holds a near-threshold core rail at 0.6, 0.7, 0.8 or 0.9 V from a
+1.08 to 1.32 V supply, over 0 to 85 °C, with loads up to 2 mA. The loop has no
+amplifier and no bias current. A delay-line detector compares the divided
+output with a 0.5 V reference once per period of its own ring oscillator and
+sets two bits, Q1 and Q2. Q1 switches binary-weighted push PMOS groups and Q2
+switches a pull NMOS. With Q1 low and Q2 high both are off (HOLD). A serial
+test register lets a production tester open the loop, force the push, drive
+the detector from the ATEST pin and read the divided tap.
+
+Every figure in this datasheet names the run that made it and whether it comes
+from the schematic, the extracted layout or the model. The loop figures come
+from the regulator's schematic with the extracted detector (capacitance only)
+in place, which is the circuit that CI signs off.
+
+Block diagram
+-------------
+
+::
+
+                 VDD ──────────────┬──────────────────────────────┐
+                                   │                              │
+    PEN[3:0] ───────────► push groups and drivers ◄──── Q1 ───┐   │
+                                   │                          │   │
+    VOUT ◄─────────────────┬───────●───── pull and driver ◄── Q2 ─┤
+    (1 nF cap_cmim)        │                                  │   │
+    CODE[1:0] ──────► divider ── VTAP ──► testmux ── VCMP ──► detector
+                     (rhigh, TG taps)      ▲     │               ▲
+                               ATEST ──────┘     │     VREF ─────┘ (0.5 V, 10 kOhm)
+                                                 │
+    TCK TDI TEN TRST_N ──► test_ctrl ── LOOP_OPEN FORCE_PUSH TEST_IN TAP_OUT
+                           TDO ◄── Q1 or Q2, synchronised
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - View
+   * - detector
+     - Reference line (a VREF-starved cell and inverters, closed as the ring
+       oscillator), comparison line starved by VCMP, and a gap line with a
+       heavier starved node. Two true single-phase flops sample the
+       comparison edge on the reference tap (C1) into Q1 and on the gap tap
+       (C2) into Q2.
+     - drawn, 31.19 × 14.26 µm, extracted
+   * - divider
+     - 144 rhigh units (200 kOhm at tt) with transmission-gate taps at 80, 90,
+       103 and 120 units, selected by CODE1 and CODE0
+     - schematic
+   * - testmux
+     - VTAP to VCMP in normal mode, ATEST to VCMP with TEST_IN, VTAP to ATEST
+       with TAP_OUT
+     - schematic
+   * - push
+     - 15 PMOS units of 4.9 µm in groups of 8, 4, 2 and 1, enabled by PEN and
+       switched by Q1
+     - schematic
+   * - pull
+     - one NMOS, 2 µm wide in two fingers and 0.2 µm long, switched by Q2
+     - schematic
+   * - decap
+     - 119 cap_cmim plates of 75 × 75 µm, 1.004 nF
+     - schematic
+   * - test_ctrl
+     - serial test register in SystemVerilog
+     - RTL in the regulator's benches, placed and routed by the stock flow
+
+Operation
+---------
+
+Each rising edge of the ring launches the three lines together. The
+comparison line is starved by VCMP and the reference and gap lines by VREF.
+When VCMP is below the push trip, the comparison edge arrives after C1 and Q1
+is set, which turns on the push groups that PEN enables. Above the trip and
+below the trip plus the dead zone, Q1 is low and Q2 is high, which is HOLD.
+Above the dead zone Q2 falls and the pull turns on. The dead zone follows
+I/gm of the starving device, because the C1 to C2 gap is a fixed share of the
+starved delay. The output therefore settles in a limit cycle around the push
+trip whose height is set by the push charge per ring period.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - supply and ground
+   * - VOUT
+     - output
+     - 0.6 to 0.9 V, 0 to 2 mA
+     - regulated rail, 1 nF on chip
+   * - VREF
+     - input
+     - 0.5 V, source up to 10 kOhm
+     - reference; the output follows it by the divider ratio
+   * - CODE1, CODE0
+     - input
+     - logic levels of VDD
+     - 00 0.6 V, 01 0.7 V, 10 0.8 V, 11 0.9 V
+   * - PEN3 to PEN0
+     - input
+     - logic levels of VDD
+     - push groups of 8, 4, 2 and 1 units, fixed per code as below
+   * - ATEST
+     - analog
+     - 0 to VDD
+     - test input to the detector (TEST_IN) or tap output (TAP_OUT); leave
+       open in normal use
+   * - TCK, TDI, TEN
+     - input
+     - logic levels of VDD, TCK up to 100 MHz
+     - test clock, data and shift enable; hold low in normal use
+   * - TRST_N
+     - input
+     - logic levels of VDD
+     - test reset, active low; an on-chip pull-down of about 210 kOhm holds
+       it low through the supply ramp and in normal use
+   * - TDO
+     - output
+     - logic levels of VDD
+     - shift data with TEN high, synchronised Q1 or Q2 with TEN low
+
+Push enables per code
+~~~~~~~~~~~~~~~~~~~~~
+
+The push strength per code bounds the push charge per ring period, which sets
+the ripple. PEN must be set as follows for each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - CODE1 CODE0
+     - PEN3..PEN0
+     - Push units
+   * - 0.6 V
+     - 00
+     - 1000
+     - 8
+   * - 0.7 V
+     - 01
+     - 1001
+     - 9
+   * - 0.8 V
+     - 10
+     - 1010
+     - 10
+   * - 0.9 V
+     - 11
+     - 1110
+     - 14
+
+Test register
+-------------
+
+TRST_N low clears every register, which is normal mode. While TEN is high,
+TDI is shifted into a five-bit register on each rising edge of TCK, LSB first.
+The register is copied into the mode latch on the first rising edge of TCK
+after TEN falls. A load therefore takes five TCK periods with TEN high and one
+more edge with TEN low. A TEN pulse of more than five edges keeps the last five
+bits shifted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Effect
+   * - 0
+     - LOOP_OPEN
+     - push and pull held off unless FORCE_PUSH
+   * - 1
+     - FORCE_PUSH
+     - push groups enabled by PEN held on
+   * - 2
+     - TEST_IN
+     - ATEST drives VCMP and the divider is disconnected; the loop opens
+   * - 3
+     - TAP_OUT
+     - VTAP drives ATEST and the loop opens; ignored while TEST_IN is set
+   * - 4
+     - READ_SEL
+     - with TEN low, TDO shows Q2 instead of Q1
+
+With TEN low, TDO carries Q1 or Q2 through a two-flop synchroniser clocked by
+TCK, so a change of Q reaches TDO two rising edges later.
+
+Trip point and dead zone through the test mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Load 00100 (TEST_IN). ATEST now drives the detector and the loop is open.
+2. Ramp ATEST upward through 0.5 V at less than 0.5 mV per TCK period while
+   TCK runs. The push trip is ATEST where TDO falls, less two TCK periods of
+   ramp.
+3. Load 10100 (TEST_IN and READ_SEL) and ramp again at the same rate. Q2's
+   trip is ATEST where TDO falls. The readout latency cancels between the two
+   ramps, and their difference is the dead zone at VCMP.
+
+The dead zone at the output is the figure at VCMP times the code voltage over
+0.5 V.
+
+Timing
+~~~~~~
+
+The register is timed with a 10 ns TCK. TDI, TEN and TRST_N change on the
+falling edge of TCK, and TDO is strobed on the next rising edge with 2 ns kept
+for the pad and the tester. Q1 and Q2 are asynchronous to TCK and pass the
+synchroniser. The mode lines are static between loads.
+
+Electrical characteristics
+--------------------------
+
+FIGURES_CI
+
+VREF sensitivity
+~~~~~~~~~~~~~~~~
+
+The output follows VREF through the divider, so a change of VREF moves VOUT
+by the code voltage over 0.5 V: 1.2 mV per mV at the 0.6 V code, 1.4 at
+0.7 V, 1.6 at 0.8 V and 1.8 at 0.9 V. These factors come from the tap
+positions, whose ratio errors are below 0.14 % on the divider's schematic
+(rows divider_ratio6 to divider_ratio9). They were not simulated with VREF
+moved. The 10 kOhm source resistance of VREF settles the detector's kickback
+alike on both starving gates, and its offset is part of the trip point.
+
+Crossings
+---------
+
+The CI corners pair each process with one end of the supply and temperature
+ranges. Each block's shortest testbench also runs at five other
+combinations, outside CI, and is held to its block budget there
+(``make crossings``, recorded in ``crossings.rst`` beside this datasheet,
+run on commit e7d7245 with the extracted detector).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices, VDD, temperature, passives
+     - Result
+   * - ss_low_hot
+     - ss, 1.08 V, 85 °C, wcs
+     - every block budget met except the push at the 0.9 V code, 2.42 mA
+       against 2.6 mA; the loop rows hold there with the lowest output
+       20.8 mV under the code
+   * - ff_high_cold
+     - ff, 1.32 V, 0 °C, bcs
+     - budgets met; start-up peak at the 0.9 V code without load 0.912 V
+   * - ff_low_hot
+     - ff, 1.08 V, 85 °C, bcs
+     - budgets met
+   * - tt_passives_bcs
+     - tt, 1.20 V, 27 °C, bcs
+     - budgets met
+   * - tt_passives_wcs
+     - tt, 1.20 V, 27 °C, wcs
+     - budgets met
+
+Noise
+-----
+
+No noise figure is given. ngspice has no periodic noise analysis and the loop
+is clocked, so only a .noise estimate would be possible, and none has been
+made.
+
+Area
+----
+
+Area is reported and binds nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - detector
+     - 31.19 × 14.26 µm, 445 µm²
+     - drawn by ``layout/detector.py``
+   * - test_ctrl
+     - 96.49 × 96.49 µm die, 1012 µm² of cells at 29 % of a 3456 µm² core
+     - placed and routed by the stock flow (``make flow``); the core is
+       kept wide for the platform's power straps
+   * - decap
+     - at least 0.669 mm², the plate area of 119 plates of 75 × 75 µm,
+       before spacing and wiring
+     - estimate from the schematic, not drawn
+
+The divider, the test mux, the push and the pull are not drawn, so their
+area is not given.
+
+.. image:: detector_layout.png
+   :alt: drawn detector
+
+.. image:: test_ctrl_layout.png
+   :alt: routed test register
+
+Curves
+------
+
+PLOTS
+
+Model
+-----
+
+MODEL

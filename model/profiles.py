@@ -1,0 +1,177 @@
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+from model import parameters
+from model.loop import Load, simulate
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BAND = 30e-3
+EDGE = 1e-9
+SEED = 1
+
+
+def random_steps(stop=40e-6, seed=SEED):
+    """Load levels between 0 and 2 mA held for 0.5 to 2 us each."""
+    generator = np.random.default_rng(seed)
+    points = [(0.0, 0.2e-3)]
+    now = 1e-6
+    level = 0.2e-3
+    while now < stop:
+        points.append((now, level))
+        level = float(generator.uniform(0.0, 2e-3))
+        points.append((now + EDGE, level))
+        now += float(generator.uniform(0.5e-6, 2e-6))
+    return points, stop
+
+
+def slow_ramp(stop=40e-6):
+    """0 to 2 mA over half the run and back."""
+    return [(0.0, 0.0), (1e-6, 0.0), (stop / 2, 2e-3), (stop - 1e-6, 0.0)], stop
+
+
+def bursts(stop=20e-6, half_period=0.5e-6):
+    """0.2 and 2 mA in turn every half_period, 1 ns edges."""
+    points = [(0.0, 0.2e-3)]
+    now = 1e-6
+    high = False
+    while now < stop:
+        before, after = (2e-3, 0.2e-3) if high else (0.2e-3, 2e-3)
+        points += [(now, before), (now + EDGE, after)]
+        high = not high
+        now += half_period
+    return points, stop
+
+
+PROFILES = (
+    ("random steps", "load held 0.5 to 2 us at levels drawn between 0 and 2 mA (seed 1), 1 ns edges, 40 us",
+     random_steps),
+    ("slow ramp", "0 to 2 mA over 20 us and back to 0 over the next 19 us", slow_ramp),
+    ("bursts", "0.2 and 2 mA in turn every 0.5 us, 1 ns edges, 20 us", bursts),
+)
+
+
+def run_profile(entry, points, stop):
+    loop = parameters.loop(entry)
+    code_v = entry["code_v"]
+    trace = simulate(loop, Load(points), stop, code_v, entry["start_s"])
+    settled = trace.time >= 1e-6
+    time = trace.time[settled]
+    vout = trace.vout[settled] - code_v
+    outside = np.abs(vout) > BAND
+    spans = np.diff(time)
+    return {
+        "low": vout.min(),
+        "high": vout.max(),
+        "mean": np.trapezoid(vout, time) / (time[-1] - time[0]),
+        "outside": float(np.sum(spans[outside[:-1] | outside[1:]])),
+    }
+
+
+def commit():
+    try:
+        name = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD"]).returncode != 0
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return name + (" with uncommitted changes" if dirty else "")
+
+
+def table(rows, header):
+    widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return lines
+
+
+def main(arguments=None):
+    options = argparse.ArgumentParser(description="run the model over long load profiles")
+    options.add_argument("--run", required=True, help="out folder of signoff sim for the model bench")
+    options.add_argument("--record", required=True, help="reStructuredText record to write")
+    options.add_argument("--command", default="", help="the signoff sim command that made the run")
+    options.add_argument("--status", default="", help="exit status of that command")
+    options.add_argument("--log", help="what that command printed, copied into the record")
+    options = options.parse_args(arguments)
+
+    rows = []
+    failures = []
+    started = clock.time()
+    for corner in CORNERS:
+        path = os.path.join(options.run, "spec", "model", corner, "parameters.json")
+        try:
+            document = parameters.read(path)
+        except parameters.ParameterError as error:
+            failures.append(f"{corner}: no parameters ({error})")
+            continue
+        for code in sorted(document["codes"], key=int):
+            entry = document["codes"][code]
+            for name, _, profile in PROFILES:
+                points, stop = profile()
+                try:
+                    result = run_profile(entry, points, stop)
+                except ValueError as error:
+                    failures.append(f"{corner}, code {code}, {name}: {error}")
+                    continue
+                rows.append((corner, f"{entry['code_v']:.1f}", name, f"{result['low'] * 1e3:+.1f}",
+                             f"{result['high'] * 1e3:+.1f}", f"{result['mean'] * 1e3:+.1f}",
+                             f"{result['outside'] * 1e9:.0f}"))
+    elapsed = clock.time() - started
+
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [
+        "Model over long load profiles",
+        "=============================",
+        "",
+        "This record is generated by ``make model-profiles`` (``model/profiles.py``)",
+        "and is rewritten whole by each run. The target runs the model bench with",
+        "``signoff sim`` at the three CI corners, which simulates the blocks at each",
+        "corner and writes the model's parameters, and then runs the sampled loop",
+        "of the model over each load profile below, from the code and in HOLD.",
+        "Every figure is from the model. The first microsecond is left out.",
+        "",
+    ]
+    lines += table([(name, text) for name, text, _ in PROFILES], ("profile", "load"))
+    lines += [
+        "",
+        "Last run",
+        "--------",
+        "",
+        f"Commit {commit()}, run on {date}.",
+    ]
+    if options.command:
+        lines += [f"The parameters came from this command, which ended with exit status "
+                  f"{options.status or 'unknown'}::", "", f"   {options.command}", ""]
+    if options.log:
+        try:
+            with open(options.log) as handle:
+                printed = handle.read().splitlines()
+        except OSError as error:
+            failures.append(f"no log of the signoff run ({error.strerror})")
+            printed = []
+        if printed:
+            lines += ["It printed::", ""] + [f"   {line}" for line in printed] + [""]
+    lines += [f"The profiles took {elapsed:.0f} s. Low and high are the extremes of VOUT against",
+              "the code, mean is its mean error, and outside is the time spent more than 30 mV from",
+              "the code.", ""]
+    lines += table(rows, ("corner", "code (V)", "profile", "low (mV)", "high (mV)", "mean (mV)",
+                          "outside (ns)")) if rows else ["No profile ran."]
+    lines += ["", "Failures", "~~~~~~~~", ""]
+    lines += [f"- {failure}" for failure in failures] if failures else ["None."]
+    with open(options.record, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+    for failure in failures:
+        print(f"model profiles: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -133,9 +133,14 @@ ngspice 45, Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`):
 | `make test` | builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
 | `make model-profiles` | runs the model bench at the three CI corners and then the model over three long load profiles, and rewrites `doc/model_profiles.rst` (outside CI, about 8 minutes on 2 cores) |
 | `make crossings` | runs every block bench at the five crossings and the CI corners, and the start-up bench at ff, 1.32 V, 0 °C, and rewrites `doc/crossings.rst` (outside CI, about 10 minutes on 2 cores) |
+| `make logic` | runs the test register's self-checking bench and its reset test in Icarus |
+| `make flow` | takes the test register through the stock OpenROAD flow in `build/flow` and times it at the slow and fast corners |
+| `make plots` | reruns the load step, start-up and dead-zone benches at the CI corners and redraws the datasheet's plots |
 
-`.ci/run` installs what is missing (make, Python, Icarus Verilog, ngspice, the
-klayout Python module and numpy) and runs `make test` with an empty HOME.
+`.ci/run` installs what is missing (make, Python, Icarus Verilog, ngspice,
+and the klayout and numpy Python modules), checks that OpenROAD, Yosys,
+OpenSTA, KLayout and OpenROAD-flow-scripts are on the machine, and runs
+`make test` with an empty HOME.
 
 The project needs `signoff`, the sign-off command installed on the machine. It
 runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to
@@ -149,12 +154,14 @@ with its figure and reason.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and regulator_core and regulator |
 | rtl/ | the test register and its d_cosim wrapper |
-| model/ | the Python model of output error and its command bench, described in `doc/model.rst` |
+| tb/ | the test register's self-checking bench around a model of the core, its reset test, and the script that runs both |
+| flow/ | the OpenROAD-flow-scripts configuration and constraints of the test register, and the script that runs and times it |
+| model/ | the Python model of output error, its command bench and its load profiles, described in `doc/model.rst` |
 | benches/ | ngspice benches, block benches in benches/blocks/, shared pin fragments in benches/include/, the crossings configuration |
 | layout/ | the klayout.db script of the detector and the script of its picture |
 | signoff/ | the configurations of the regulator and the drawn detector, the locked limits copies and the pending list |
 | tests/ | unit tests and their cases, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes, the crossings record and the layout picture |
+| doc/ | the datasheet, the design review table, the design notes, the crossings record, the plots and their scripts |
 
 ## Pins
 

@@ -340,3 +340,25 @@ Model, test logic and flow
        the first push after 0.5 µs without one, so a whole burst cycle is
        averaged: 43.3 µA over 2.43 µs at tt (signoff sim, extracted detector).
      - row quiescent
+   * - M7
+     - medium
+     - The model bench's triangle reached 18 mV above VREF at the divided
+       node, under the 20 mV of its own dead-zone row. A dead zone past the
+       row then stopped the bench with a decision still pending instead of
+       reading as a figure. With the gap load three times too wide the
+       bench stopped at ss_cold and ff_hot.
+     - The triangle reaches 40 mV above VREF. With it the same fault reads
+       28.0 mV at ff_hot, and the design 6.5, 4.0 and 10.0 mV at tt, ss_cold
+       and ff_hot (signoff sim). The tt ripple agreement moved from +3.1 and
+       +10.2 % to +2.6 and +10.3 %.
+     - row model_deadzone; fault wide_gap_load
+   * - M8
+     - low
+     - The model's ripple agreement turns on a whole number of push periods
+       per limit cycle, so a few tenths of a millivolt in the trips or of a
+       nanosecond in the latency can move the model to the next cycle and
+       its ripple by a third.
+     - None. The bench reads the latency and the trips through the real
+       divider and test mux, and the margin at tt is +10.3 % against ±20 %.
+     - row model_ripple
+

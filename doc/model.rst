@@ -51,7 +51,9 @@ divider ratio          same decks, operating point in HOLD            0.8333 / 0
 The detector decks hold the divider, test mux and detector as they are in
 the core, with VOUT forced on a triangle. The divided node moves 2 mV a ring
 period, well under the dead zone, so the two flops resolve on different
-periods, and every ramp carries on 2.5 periods past the trip window. A short
+periods. Each ramp spans 8 mV below VREF to 40 mV above it at the divided
+node, twice the dead-zone row's 20 mV, so a dead zone past that row still
+reads as a figure, and carries on 2.5 periods past that window. A short
 run of the detector alone (``ring``) gives the period that sizes the
 triangle. Each period the comparison edge D reaches its flop some skew
 before the clock edge C. That skew follows VOUT at one instant, and the lag
@@ -121,9 +123,12 @@ response margin (0 ns or more) at every corner.
 Results
 -------
 
-The figures below come from ``make model-profiles`` on commit ed1fecc
-(``signoff sim`` of the model bench at the three corners, detector
-extracted). The transistor figures are those of the CI run of bad345d in the
+The figures below come from ``make model-profiles`` on commit ed1fecc, whose
+triangle reached 18 mV above VREF. With the 40 mV triangle a ``signoff sim``
+of the bench at tt read the model ripple 2.6 % and 10.3 % above the
+transistors' at the 0.6 and 0.9 V codes, and the datasheet gives the figures
+of the CI run. The figures of ed1fecc come from ``signoff sim`` of the model
+bench at the three corners, detector extracted. The transistor figures are those of the CI run of bad345d in the
 README, except the tt ripple, which the bench ran itself.
 
 =======================  ==============  ================  ==============

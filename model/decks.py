@@ -5,7 +5,7 @@ GOLDEN = 0.6180339887498949
 # divided-node triangle: levels against VREF, and the move in one ring period
 TRIANGLE_STEP = 2e-3
 TRIANGLE_BELOW = 8e-3
-TRIANGLE_ABOVE = 18e-3
+TRIANGLE_ABOVE = 40e-3
 TRIANGLE_RAMPS = 12
 TRIANGLE_REACH = 2.5
 SETTLE = 100e-9

@@ -308,9 +308,54 @@ area is not given.
 Curves
 ------
 
-PLOTS
+The plots are drawn by ``doc/plots.py`` (``make plots``) from fresh
+``signoff sim`` runs of the load-step, start-up and dead-zone benches at the
+three CI corners, on the configuration that CI signs off. The runs are
+listed in ``plots_run.rst`` beside this datasheet (commit f37a01a, whose
+circuits and benches are those of the CI run apart from the quiescent
+bench, which none of the plots uses).
+
+.. figure:: loadstep.png
+   :alt: load step
+
+   Output less the code on a load step from 0.2 to 2 mA in 1 ns at 600 ns,
+   at the 0.6 and 0.9 V codes.
+
+.. figure:: startup.png
+   :alt: start-up
+
+   Start-up at the 0.9 V code with 2 mA, the supply ramping in 1 µs.
+
+.. figure:: deadzone.png
+   :alt: dead-zone ramp through the test mode
+
+   Dead-zone measurement through the test mode at the 0.9 V code. ATEST
+   ramps at 0.4 mV per TCK period with TEST_IN loaded, and TDO falls at the
+   push trip (Q1) and, after READ_SEL is loaded, at the pull trip (Q2).
 
 Model
 -----
 
-MODEL
+The Python model in ``model/`` is the sampled loop of the regulator. Once
+per ring period each flop decides from the output one measured latency
+before its edge, and the push, hold and pull currents that the output stage
+delivers against VOUT charge the output capacitance. Its parameters are
+extracted at each corner by the ``model`` bench from block simulations of
+the same netlists that CI simulates (ring period and latency, the two trips
+through the real divider and test mux, the device currents against VOUT,
+their edge delays, the output capacitance and the divider ratio). It also
+applies the response-time constraints for overshoot and for undershoot with
+linear and saturated pull (W.-C. Hsieh and W. Hwang, "All Digital Linear
+Voltage Regulator for Super- to Near-Threshold Operation", Section II-B).
+``model.rst`` beside this datasheet describes it.
+
+MODEL_FIGURES
+
+Over long load profiles (``make model-profiles``, recorded in
+``model_profiles.rst`` beside this datasheet) the model keeps the output
+within 30 mV of the code at tt and ff_hot. At ss_cold and the 0.6 V code it
+rises to 34 mV above the code at light load and falls to 30.7 mV below it in
+load bursts, and is more than 30 mV from the code for 111 to 132 ns of each
+profile. These excursions bind no row, because the error row holds the mean
+and the ripple row the peak-to-peak swing at 2 mA, but they are the design's
+least margin.

@@ -345,12 +345,15 @@ Model, test logic and flow
      - The model bench's triangle reached 18 mV above VREF at the divided
        node, under the 20 mV of its own dead-zone row. A dead zone past the
        row then stopped the bench with a decision still pending instead of
-       reading as a figure. With the gap load three times too wide the
-       bench stopped at ss_cold and ff_hot.
-     - The triangle reaches 40 mV above VREF. With it the same fault reads
-       28.0 mV at ff_hot, and the design 6.5, 4.0 and 10.0 mV at tt, ss_cold
-       and ff_hot (signoff sim). The tt ripple agreement moved from +3.1 and
-       +10.2 % to +2.6 and +10.3 %.
+       reading as a figure. With the gap load drawn 0.84 µm wide the bench
+       stopped so at ss_cold and ff_hot.
+     - The triangle reaches 40 mV above VREF. With it the design reads 6.5,
+       4.0 and 10.0 mV at tt, ss_cold and ff_hot, and the planted gap load of
+       0.76 µm reads 17.2, 9.3 and 26.0 mV (signoff sim). The tt ripple
+       agreement moved from +3.1 and +10.2 % to +2.6 and +10.3 %. Planted
+       loads of 0.70 µm and 0.84 µm each stopped one tt regulation run of
+       the bench with "timestep too small" (node code1), so the row gave no
+       figure at tt and the fault check counted an error, not a fail.
      - row model_deadzone; fault wide_gap_load
    * - M8
      - low

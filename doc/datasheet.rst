@@ -1,5 +1,5 @@
 cento-rail: digital push-pull linear regulator for IHP SG13G2
-============================================================
+=============================================================
 
 cento-rail holds a near-threshold core rail at 0.6, 0.7, 0.8 or 0.9 V from a
 1.08 to 1.32 V supply, over 0 to 85 °C, with loads up to 2 mA. The loop has no
@@ -168,7 +168,8 @@ TDI is shifted into a five-bit register on each rising edge of TCK, LSB first.
 The register is copied into the mode latch on the first rising edge of TCK
 after TEN falls. A load therefore takes five TCK periods with TEN high and one
 more edge with TEN low. A TEN pulse of more than five edges keeps the last five
-bits shifted.
+bits shifted. Mode words in this datasheet are written with bit 4 on the
+left, and TDI carries bit 0 first.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +210,17 @@ Trip point and dead zone through the test mode
 The dead zone at the output is the figure at VCMP times the code voltage over
 0.5 V.
 
+Tap readout
+~~~~~~~~~~~
+
+Load 01000 (TAP_OUT) with ATEST released by the tester. The loop opens and
+VTAP drives ATEST through the test mux. ATEST must be read 10 µs after the
+load or later, so that 10 pF on the pin settle within 1 mV (rows
+tap_out_error and tap_out_settle). The tap source resistance is about
+50 kOhm at the 0.9 V code. The output is not regulated while TAP_OUT is set
+and drifts down with the divider's current, and its peak stays under 1.0 V
+(row tap_out_peak).
+
 Timing
 ~~~~~~
 
@@ -220,7 +232,61 @@ synchroniser. The mode lines are static between loads.
 Electrical characteristics
 --------------------------
 
-FIGURES_CI
+Every row of the specification and every own row of the project is listed
+below with its limit, its figure at each CI corner and its source. The
+figures come from `.ci/run` on a clean clone of commit 02f2679, run with an empty HOME and nothing beside the clone. It ended SIGNOFF PASS for the detector and for the regulator, with every planted fault caught, in 25 min 42 s of wall time on 8 cores. A row with several points lists its figures in the
+order of its points, and a stretch row binds nothing. The loop figures come
+from the regulator's schematic with the extracted detector, the offset from
+the extracted detector alone, the model rows from the Python model, the
+logic rows from the RTL in Icarus and the flow rows from the routed test
+register.
+
+.. include:: datasheet_rows.rst
+
+Typical behaviour
+~~~~~~~~~~~~~~~~~
+
+The ring oscillator runs at 3.44 ns at tt, 8.65 ns at ss_cold and 2.27 ns at
+ff_hot (regulation bench, every code). Under 2 mA the output swings in a limit
+cycle between 11.0 and 15.9 mV below the code and 9.7 to 10.9 mV above it at
+tt. The lowest point is 28.6 mV below the code at ss_cold and the highest
+28.1 mV above the 0.9 V code at ff_hot, so both extremes stay inside 30 mV
+with less than 2 mV to spare.
+
+Without load the push acts in bursts of about 0.4 µs, one burst every
+2.43 µs at tt, and the supply current averaged over one such cycle is
+43.3 µA (quiescent bench). The detector alone draws 34.1 µA with VCMP at VREF
+on its block bench (extracted, ``signoff sim`` of blk_detector on commit
+ccebf78), and the divider about 4.5 µA (0.9 V over its 200 kOhm).
+
+The dead zone at the divided node is 6.8, 3.6 and 9.6 mV at tt, ss_cold and
+ff_hot through the test mode. At the output of the 0.9 V code these are
+12.2, 6.5 and 17.3 mV.
+
+Open items
+~~~~~~~~~~
+
+Every binding row is met. Design targets that are not binding stay open, with
+their best figures, in the project's pending list:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Target
+   * - quiescent current, stretch row
+     - 43.3 µA at tt
+     - 25 µA; the detector alone draws 34.1 µA
+   * - offset sigma, design target
+     - 4.74 mV extracted from 30 samples, 4.48 mV from 300
+     - 4.1 mV; the row's 5 mV limit is met
+   * - ring period at ss_cold, design budget
+     - 8.65 ns extracted
+     - 8 ns; every loop row at ss_cold is met with it
+   * - push current at ss, 1.08 V, 85 °C, design budget
+     - 2.42 mA at the 0.9 V code
+     - 2.6 mA; the loop rows hold at that crossing
 
 VREF sensitivity
 ~~~~~~~~~~~~~~~~
@@ -349,7 +415,11 @@ linear and saturated pull (W.-C. Hsieh and W. Hwang, "All Digital Linear
 Voltage Regulator for Super- to Near-Threshold Operation", Section II-B).
 ``model.rst`` beside this datasheet describes it.
 
-MODEL_FIGURES
+The model is held to the transistors on one main figure, the ripple at the
+typical corner, where it reads within ±20 % (row model_ripple). Its figures
+at the other corners are printed beside the transistors' below.
+
+.. include:: datasheet_model.rst
 
 Over long load profiles (``make model-profiles``, recorded in
 ``model_profiles.rst`` beside this datasheet) the model keeps the output

@@ -195,3 +195,25 @@ against the 50 µA limit. The run takes about 8 minutes. A first try of the
 window search gave no events, because ngspice read ``(now gt 1n)`` inside an
 ``if`` as one vector name, ``nowgt1n``. Each condition is now computed with
 ``let`` first.
+
+Planted gap load against the model bench
+----------------------------------------
+
+The first planted gap load was 0.84 µm wide. The block bench of the detector
+read a 20.1 mV dead zone at tt and found no Q2 trip in its ramp at ss_cold
+and ff_hot (signoff sim, extracted). The model bench's triangle then reached
+only 18 mV above VREF, and the planted detector stopped it at ss_cold and
+ff_hot with a decision still pending (signoff sim on commit a8635af with the
+patch applied).
+
+The triangle now reaches 40 mV above VREF, twice the dead-zone row. In the
+first CI run with it (commit a063392) the 0.84 µm load read 28.0 mV at
+ff_hot, but ss_cold still stopped with a decision pending and the tt
+regulation run at the 0.6 V code stopped with "timestep too small" at node
+code1. The fault check counted an error of the row, not a fail, and the run
+ended SIGNOFF FAIL on the faults check. A 0.70 µm load read 9.0 and 22.4 to
+23.4 mV at ss_cold and ff_hot but stopped the tt regulation run at the 0.9 V
+code in the same way. A 0.76 µm load ran at every corner and read 17.2, 9.3
+and 26.0 mV at tt, ss_cold and ff_hot (signoff sim on commit a063392 with the
+patch applied), so that is the planted width. The design itself reads 6.5,
+4.0 and 10.0 mV.

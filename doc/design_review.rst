@@ -346,7 +346,8 @@ Model, test logic and flow
        node, under the 20 mV of its own dead-zone row. A dead zone past the
        row then stopped the bench with a decision still pending instead of
        reading as a figure. With the gap load drawn 0.84 µm wide the bench
-       stopped so at ss_cold and ff_hot.
+       stopped so at ss_cold and ff_hot, and with the wider triangle still at
+       ss_cold.
      - The triangle reaches 40 mV above VREF. With it the design reads 6.5,
        4.0 and 10.0 mV at tt, ss_cold and ff_hot, and the planted gap load of
        0.76 µm reads 17.2, 9.3 and 26.0 mV (signoff sim). The tt ripple

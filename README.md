@@ -39,18 +39,14 @@ regulator simulates its extracted netlist (capacitance only).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit bad345d
-with an empty HOME and nothing beside the clone (`make test`, which runs
-`signoff run` on `signoff/detector.toml` and `signoff/regulator.toml`).
-It ended SIGNOFF PASS for the detector and SIGNOFF OPEN for the regulator,
-with every failure on the pending list, in 16 min 49 s of wall time on 8
-cores (the landing before, with the longer test-mode benches, took 31 min 24 s).
-An earlier run on commit c60ec1f gave the same figures in 17 min 51 s, and the
-run times per bench below are from it.
-Every loop figure is from the regulator's schematic with the extracted
-detector in place. The offset rows are on the detector alone. The model, the
-test logic's bench and flow, two planted faults and the datasheet are not built
-yet, and they stand in `signoff/pending` with the other open items.
+The figures below come from `.ci/run` on a clean clone of commit 02f2679
+with an empty HOME and nothing beside the clone (`make test`, which runs the
+unit tests and then `signoff run` on `signoff/detector.toml` and
+`signoff/regulator.toml`). Both configurations ended SIGNOFF PASS, with every
+planted fault caught, in 25 min 42 s of wall time on 8 cores. Every loop
+figure is from the regulator's schematic with the extracted detector in place.
+The offset rows are on the detector alone. The datasheet,
+`doc/datasheet.rst`, lists every row with its figure at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -58,36 +54,42 @@ yet, and they stand in `signoff/pending` with the other open items.
 | ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 23.6 / 21.2 mV | 33.7 / 31.5 mV | 24.7 / 36.0 mV | schematic, extracted detector | met, stretch met |
 | droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 15.2 / 11.5 mV | 39.7 / 32.7 mV | 14.9 / 16.7 mV | schematic, extracted detector | met |
 | recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 25 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
-| quiescent current, 0.9 V code, no load | 50 µA (stretch 25) | 36.6 µA (detector 34.1 µA on its block bench, extracted) | | | schematic, extracted detector | met, stretch missed |
-| offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (extracted, both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
+| quiescent current, 0.9 V code, no load, one whole push cycle | 50 µA (stretch 25) | 43.3 µA over 2.43 µs | | | schematic, extracted detector | met, stretch missed |
+| offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
 | start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.611, 0.610 / 0.916, 0.910 V | 0.625, 0.608 / 0.924, 0.906 V | 0.620, 0.617 / 0.914, 0.930 V | schematic, extracted detector | met |
 | start-up settle from VDD at 1.08 V, same points | 1000 ns | 0, 80 / 0, 51 ns | 97, 249 / 89, 177 ns | 0, 33 / 0, 17 ns | schematic, extracted detector | met |
 | oscillator running after start-up | 1 | 1 | 1 | 1 | schematic, extracted detector | met |
 | dead zone through the test mode | 3 to 20 mV | 6.80 mV | 3.60 mV | 9.59 mV | schematic, extracted detector | met |
 | test mode against direct probe | ±2 mV | +0.17 mV | −0.25 mV | −0.24 mV | schematic, extracted detector | met |
+| model ripple against transistors, 0.6 / 0.9 V codes | ±20 % | +2.6 / +10.3 % | | | model and schematic, extracted detector | met |
+| test logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
+| routed test register: violations, setup and hold slack at the slow corner, at the fast corner (5 % derate) | 0, ≥ 0 ns | 0; 2.18, 0.290 ns; 2.65, 0.122 ns | | | routed by the stock flow | met |
 | start-up of the complete regulator, TRST_N on its pull-down (own rows) | 1.0 V, every mode line low | 0.916 V, mode lines low | | | schematic, extracted detector | met |
 | output peak with TAP_OUT set (own row) | 1.0 V | 0.904 V | | | schematic, extracted detector | met |
+| ATEST under TAP_OUT, error and settling to 1 mV with 10 pF (own rows) | ±250 µV, 10 µs | −0.08 µV, 2.28 µs | −0.20 µV, 5.15 µs | +1.50 µV, 2.09 µs | test mux schematic | met |
 | tap ratio error, 0.6 / 0.7 / 0.8 / 0.9 V codes (own rows) | ±0.5 % | 0.000 / +0.138 / −0.001 / −0.001 % | −0.001 / +0.138 / −0.001 / −0.001 % | 0.000 / +0.139 / 0.000 / 0.000 % | divider schematic | met |
-| model ripple against transistors | ±20 % | not built | | | | open |
-| test logic bench, reset test, flow route and four slacks | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built | | | | open |
+| model dead zone at VCMP, 0.6 / 0.9 V codes (own row) | 3 to 20 mV | 6.53 / 6.56 mV | 4.00 / 4.00 mV | 9.95 / 10.01 mV | model | met |
+| model ripple, error and droop, response margin (own rows) | as the transistor rows, margin ≥ 0 | see the datasheet | | | model | met |
+
+The planted faults are a divider decoder with two selects swapped (caught by
+divider_ratio6), a starving PMOS drawn narrow (caught by LVS of the detector),
+READ_SEL decoded from the TAP_OUT bit (caught by the logic bench, 22 failures
+in a `signoff sim` of a patched copy) and the gap line's drain load drawn
+0.76 µm wide in place of 0.28 µm (caught by model_deadzone, which reads
+26.0 mV at ff_hot in a `signoff sim` of a patched copy).
 
 The ring period is 3.44 ns at tt, 8.65 ns at ss_cold and 2.27 ns at ff_hot
 (regulation bench). At 2 mA the output swings from 11.0 to 15.9 mV below the
 code to 9.7 to 10.9 mV above it at tt, reaches 28.6 mV below the code at
 ss_cold and 28.1 mV above the 0.9 V code at ff_hot.
 
-These figures moved with the resized and extracted detector. The ring
-period at ss_cold is 8.65 ns, against 7.86 ns for the schematic detector of
-the same sizes (8 ns budget, listed). Against the landing before, whose
-detector was schematic and smaller, the lowest output at ss_cold fell from
-23.5 to 28.6 mV below the code, the error at ss_cold moved from about −9 to
-−12.5 mV, and the recovery at ss_cold and the 0.6 V code rose from 0 to
-25 ns. The offset sigma is 4.74 mV extracted against 3.96 mV on the schematic
-of the same sizes (30 samples; 4.48 mV from 300 extracted samples), above
-the 4.1 mV design target. The no-load push events of the quiescent bench came
-1.97 µs apart with the earlier, smaller schematic detector and 0.11 µs apart
-with the extracted one (listed). The schematic figures are from `signoff sim`
-runs at single corners.
+The offset sigma is 4.74 mV extracted against 3.96 mV on the schematic of
+the same sizes (30 samples; 4.48 mV from 300 extracted samples), above the
+4.1 mV design target. Without load the push acts in bursts of about 0.4 µs,
+one every 2.43 µs at tt, and the quiescent figure averages one whole such
+cycle. The ring period at ss_cold is 8.65 ns against the 8 ns design budget
+(listed). The schematic figures are from `signoff sim` runs at single
+corners.
 
 The drawn detector passes the kit's KLayout DRC and LVS, and `signoff run
 signoff/detector.toml` ends SIGNOFF PASS with an extracted offset sigma of
@@ -107,20 +109,26 @@ on commit ccebf78, extracted detector, outside CI) settles at once and stays
 between 2.4 and 6.6 mV above the code after settling, and 14.3 mV above it at
 most.
 
-Run time of each bench in that CI run, one thread a run (wall time of each
-run, from its files):
+Run time of each bench in that CI run, one thread a run except the model
+bench, which runs two ngspice processes of its own (wall time of each run,
+from its files):
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| regulation | 12 | 282 s | 2235 s |
-| startup | 12 | 245 s | 1869 s |
-| loadstep | 6 | 194 s | 738 s |
-| startup_reset | 1 | 446 s | 446 s |
-| deadzone | 3 | 181 s | 351 s |
-| offset (regulator) | 30 | 11 s | 236 s |
-| quiescent | 1 | 87 s | 87 s |
-| tap_out | 1 | 56 s | 56 s |
-| blk_divider | 3 | 5 s | 12 s |
+| regulation | 12 | 329 s | 2387 s |
+| startup | 12 | 266 s | 1919 s |
+| loadstep | 6 | 198 s | 811 s |
+| model | 3 | 361 s | 696 s |
+| quiescent | 1 | 608 s | 608 s |
+| startup_reset | 1 | 418 s | 418 s |
+| deadzone | 3 | 191 s | 351 s |
+| offset (regulator) | 30 | 14 s | 283 s |
+| flow | 1 | 94 s | 94 s |
+| tap_out | 1 | 70 s | 70 s |
+| blk_divider, blk_testmux | 6 | 5 s | 20 s |
+| logic | 1 | under 1 s | under 1 s |
+
+The planted faults took 324 s more.
 
 ## Running it
 

@@ -72,14 +72,15 @@ Operation
 ---------
 
 Each rising edge of the ring launches the three lines together. The
-comparison line is starved by VCMP and the reference and gap lines by VREF.
-When VCMP is below the push trip, the comparison edge arrives after C1 and Q1
-is set, which turns on the push groups that PEN enables. Above the trip and
-below the trip plus the dead zone, Q1 is low and Q2 is high, which is HOLD.
-Above the dead zone Q2 falls and the pull turns on. The dead zone follows
-I/gm of the starving device, because the C1 to C2 gap is a fixed share of the
-starved delay. The output therefore settles in a limit cycle around the push
-trip whose height is set by the push charge per ring period.
+comparison line is starved by VCMP and the reference and gap lines by VREF,
+so the comparison edge moves against the C1 and C2 taps with VCMP. Below the
+push trip, Q1 is high and the push groups that PEN enables are on. Between
+the push trip and the trip plus the dead zone, Q1 is low and Q2 is high,
+which is HOLD. Above that, Q2 falls and the pull turns on. The dead zone
+follows I/gm of the starving device, because the C1 to C2 gap is a fixed
+share of the starved delay. The output therefore settles in a limit cycle
+around the push trip, whose height is set by the push charge per ring
+period.
 
 Pins
 ----

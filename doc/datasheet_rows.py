@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet_rows.rst and doc/datasheet_model.rst, the datasheet's tables, from one signoff run.
+"""The datasheet's tables from one signoff run.
 
-Usage: doc/datasheet_rows.py RUN_FOLDER "RUN NAME"
-RUN_FOLDER is build/signoff/regulator of that run (its spec/values.csv and
-spec/table.md are read). The status column is signoff's own, taken from table.md.
+Usage: doc/datasheet_rows.py RUN_FOLDER "RUN NAME", where RUN_FOLDER is that
+run's build/signoff/regulator.
 """
 
 import csv

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from fresh signoff sim runs of the CI benches.
-
-Generates doc/loadstep.png, doc/startup.png, doc/deadzone.png and the run
-record doc/plots_run.rst. The runs use the configuration that CI signs off,
-so the regulator is schematic with the extracted detector.
-"""
+"""Datasheet plots from fresh signoff sim runs of the CI benches."""
 
 import datetime
 import pathlib

@@ -356,8 +356,8 @@ Area is reported and binds nothing.
      - drawn by ``layout/detector.py``
    * - test_ctrl
      - 96.49 × 96.49 µm die, 1012 µm² of cells at 29 % of a 3456 µm² core
-     - placed and routed by the stock flow (``make flow``); the core is
-       kept wide for the platform's power straps
+     - placed and routed by the stock flow in the CI run of 02f2679; the
+       core is kept wide for the platform's power straps
    * - decap
      - at least 0.669 mm², the plate area of 119 plates of 75 × 75 µm,
        before spacing and wiring
@@ -422,11 +422,12 @@ at the other corners are printed beside the transistors' below.
 
 .. include:: datasheet_model.rst
 
-Over long load profiles (``make model-profiles``, recorded in
-``model_profiles.rst`` beside this datasheet) the model keeps the output
-within 30 mV of the code at tt and ff_hot. At ss_cold and the 0.6 V code it
-rises to 34 mV above the code at light load and falls to 30.7 mV below it in
-load bursts, and is more than 30 mV from the code for 111 to 132 ns of each
-profile. These excursions bind no row, because the error row holds the mean
-and the ripple row the peak-to-peak swing at 2 mA, but they are the design's
+Over long load profiles (``make model-profiles`` on commit 02f2679,
+recorded in ``model_profiles.rst`` beside this datasheet) the model keeps the
+output within 30 mV of the code at tt. At ss_cold and the 0.6 V code it rises
+to 33.2 mV above the code at light load and falls to 31.0 mV below it in load
+bursts, and is more than 30 mV from the code for 45 to 87 ns of each profile.
+At ff_hot and the 0.9 V code the bursts lift it to 31.6 mV above the code for
+2 ns. These excursions bind no row, because the error row holds the mean and
+the ripple row the peak-to-peak swing at 2 mA, but they are the design's
 least margin.

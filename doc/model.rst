@@ -165,10 +165,12 @@ transistors do not, and reads the ripple 10 % high.
 The model recovery at ss_cold and the 0.6 V code is 323 ns, because the
 model's limit cycle at 2 mA reaches 30.5 mV below the code (28.6 mV in the
 transistors), so no row is put on it. Over the long profiles at ss_cold
-and the 0.6 V code the model lifts the output up to 34 mV above the code at
-light load, takes it 30.7 mV below the code in the bursts, and leaves it
-more than 30 mV from the code for 111 to 132 ns of each profile
-(``doc/model_profiles.rst``).
+and the 0.6 V code the model lifts the output up to 33.2 mV above the code at
+light load, takes it 31.0 mV below the code in the bursts, and leaves it
+more than 30 mV from the code for 45 to 87 ns of each profile, and at ff_hot
+and the 0.9 V code the bursts lift it 31.6 mV above the code for 2 ns
+(``doc/model_profiles.rst``, commit 02f2679). The run of ed1fecc, with the
+shorter triangle, gave 34 mV, 30.7 mV and 111 to 132 ns at ss_cold.
 
 ``signoff sim`` judges the row model_ripple, which holds at tt alone, at
 every corner it is given, so a run at ss_cold or ff_hot reports it as not

@@ -26,7 +26,7 @@ RUNS = {
 
 def simulate(bench, extra, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
-               *extra, "-j", "2", "--out", str(out)]
+               *extra, "-j", "2", "--out", str(out.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{bench}.log").write_text(result.stdout + result.stderr)
     return command, result.returncode
@@ -139,7 +139,8 @@ def main():
     out_root = ROOT / "build" / "plots"
     if "--plot-only" not in sys.argv[1:]:
         run_all(out_root)
-    stamp, *commands = (out_root / "record.txt").read_text().splitlines()
+    # the commands run in the project's root, so they are shown with paths from there
+    stamp, *commands = (out_root / "record.txt").read_text().replace(f"{ROOT}/", "").splitlines()
 
     plot_loadstep(waveforms(out_root / "loadstep", "loadstep"), ROOT / "doc" / "loadstep.png")
     plot_startup(waveforms(out_root / "startup", "startup"), ROOT / "doc" / "startup.png")

@@ -365,4 +365,15 @@ Model, test logic and flow
      - None. The bench reads the latency and the trips through the real
        divider and test mux, and the margin at tt is +10.3 % against ±20 %.
      - row model_ripple
+   * - M9
+     - low
+     - The model's detector deck repeats the wire loads of regulator_core
+       (3, 2, 5, 6 and 6 fF) and stands in 3 fF for each of the push and pull
+       gating inputs on Q1 and Q2. A change to regulator_core's loads or to
+       the gating would not reach the latency and trips that the model reads.
+     - Not mended yet. The deck should instantiate regulator_core with VOUT
+       forced and LOOP_OPEN high, so the real gating loads Q1 and Q2. That
+       moves the model's latency, and the ripple agreement must be rerun at
+       tt, so it stands as an open item.
+     - pending row model_detector_deck
 

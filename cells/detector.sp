@@ -52,7 +52,8 @@ xdeccmp VSS VCMP VSS VSS sg13_lv_pmos w=1u l=1.5u $ grounded pmos, about 20 fF
 .ends detector
 
 .subckt starved_cell IN OUT CTRL VDD VSS
-xstarve OUT CTRL VDD VDD sg13_lv_pmos w=0.6u l=1.8u $ 1.08 um2 for matching, 1.8 uA at tt
+xstarvea OUT CTRL VDD VDD sg13_lv_pmos w=0.3u l=1.8u $ one of two fingers, 1.08 um2 in all for matching
+xstarveb OUT CTRL VDD VDD sg13_lv_pmos w=0.3u l=1.8u $ one of two fingers, 1.8 uA in all at tt
 xpull OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ overrides the starving current, low mismatch
 xload VDD OUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ trims the starved delay
 .ends starved_cell
@@ -60,8 +61,10 @@ xload VDD OUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ trims the starved delay
 * The first inverter of each line reads the slow starved ramp, so its threshold
 * mismatch turns straight into trip-point offset.
 .subckt first_inverter IN OUT VDD VSS
-xp OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.48u $ area for matching, 0.29 um2
-xn OUT IN VSS VSS sg13_lv_nmos w=0.6u l=0.48u $ area for matching, 0.29 um2
+xpa OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
+xpb OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
+xna OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
+xnb OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
 .ends first_inverter
 
 .subckt detector_inverter IN OUT VDD VSS

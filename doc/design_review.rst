@@ -377,3 +377,127 @@ Model, test logic and flow
        tt, so it stands as an open item.
      - pending row model_detector_deck
 
+
+Review of the complete regulator
+--------------------------------
+
+The release candidate (model, test logic and flow, four planted faults,
+datasheet) was read part by part: the drawn detector and its extracted
+netlist, the model against Hsieh and Hwang, "All Digital Linear Voltage
+Regulator for Super- to Near-Threshold Operation", Section II-B, the test
+logic and its flow, and every document, with scratch runs outside CI. Each
+case below was run or measured as its text says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 35 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - high
+     - The specification asks for the two lines interdigitated, and they are
+       drawn side by side, one slice each. Row L2's reason does not hold,
+       because two fingers of 0.3 µm are drawable.
+     - open
+     - LVS; row offset_sigma_extracted; layout picture
+   * - U2
+     - high
+     - A redraw renumbers the devices, so its 30 fixed-seed samples are a new
+       draw. With a true sigma near 4.48 mV (300 extracted samples), a
+       30-sample sigma reads above 5 mV about one time in six.
+     - open
+     - row offset_sigma_extracted
+   * - U3
+     - high
+     - The model's response constraint starts the overshoot at code − 2·DZ
+       and the undershoot at code + 2·DZ, four dead zones of travel that the
+       loop does not have. Started from the push trip, the 0.9 V margins fall
+       from 9.6 to 5.6 ns at tt and from 6.3 to 2.1 ns at ff_hot, and from
+       the paper's VOUT + 2·resolution ff_hot reads −1.8 ns.
+     - open
+     - rows model_response
+   * - U4
+     - high
+     - TDO is timed with 5 fF of load while every bench hangs 5 pF on it. A
+       sg13g2_buf_1 into 5 pF takes 13.8 ns to 50 % at tt, and STA of the
+       routed block with 5 pF gives −20.5 ns of setup slack at the slow
+       corner with capacitance and slew violations, against a datasheet TCK
+       of 100 MHz.
+     - open
+     - flow rows; logic bench
+   * - U5
+     - medium
+     - The extracted trip moves from −1.3, −0.2 and +0.8 mV (schematic) to
+       +0.6, +3.4 and +5.0 mV at tt, ss_cold and ff_hot. VREF_IN runs on
+       Metal2 across the row under all seven Metal3 risers (6.8 fF against
+       3.3 fF on VCMP), and the C and D trunks differ in length.
+     - open
+     - own trip row on blk_detector
+   * - U6
+     - medium
+     - Detector offset and divider error enter the model at their nominal
+       values only, so its error and long-profile excursions leave out
+       mismatch (3 sigma adds about 25 mV at the 0.9 V code).
+     - open
+     - model rows; datasheet table
+   * - U7
+     - medium
+     - The model's tests catch a factor of 2 in every equation, but none of
+       eight slips in the code that applies them (start levels swapped, pull
+       current fed to the push fit, on and off delays swapped, latencies
+       swapped).
+     - open
+     - unit tests
+   * - U8
+     - medium
+     - The logic bench checks TDO only from the sixth shift edge, so a TDO
+       that shows the old word during a shift passes. The reset test samples
+       on falling edges only, so an unknown lasting half a period passes.
+     - open
+     - logic bench; a second logic fault
+   * - U9
+     - medium
+     - At ss_cold, 0.9 V code and a constant 0.2 mA load, ngspice stops with
+       "timestep too small" on node code1 at 1.10 µs.
+     - open
+     - a light-load bench at every corner
+   * - U10
+     - low
+     - At ss_cold and the 0.6 V code the light-load limit cycle reaches about
+       30.5 mV above the code (the datasheet's load-step plot, before the
+       step).
+     - open
+     - datasheet; dual-mode rows
+   * - U11
+     - low
+     - About a dozen figures disagree between the README, the datasheet, the
+       review table, the design notes and the crossings record (ring period
+       8.64, 8.65 and 8.69 ns, run names, open items).
+     - open
+     - read at review
+   * - U12
+     - low
+     - The VREF series rhigh reads 45.7 kΩ at tt, not the 38 kΩ of its
+       comment.
+     - open
+     - block bench blk_detector
+   * - U13
+     - low
+     - The model's detector deck stands a 9 fF load in for regulator_core on
+       Q1 and Q2. The core's real load changes the flop delay by 11 to 18 ps,
+       under 1 % of the latency.
+     - open
+     - pending row model_detector_deck
+   * - U14
+     - high
+     - The offset row is held at tt (4.74 mV extracted), but the detector
+       works at every corner. Thirty fixed-seed samples at ff_hot, with the
+       offset bench's settling window lengthened to 60 ns, gave a sigma of
+       6.5 mV and a mean of +5.8 mV at VCMP (−10.3 to +18.7 mV), 35 mV at
+       the 0.9 V output at 3 sigma.
+     - open
+     - recorded run of a make target; row offset_sigma_extracted at tt

@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/test_ctrl.vvp
 GDS := $(BUILD)/layout/detector.gds
 
-.PHONY: all rtl ic layout test regulation logic flow flow_picture crossings model-profiles plots clean
+.PHONY: all rtl ic layout test regulation logic flow flow_picture crossings offset-corners model-profiles plots clean
 
 all: rtl ic layout
 
@@ -84,6 +84,19 @@ crossings: all
 	  done; \
 	} >> $(CROSSINGS_OUT)/record.rst
 	cp $(CROSSINGS_OUT)/record.rst $(RECORD)
+
+# offset bench on the extracted detector at every CI corner, outside CI
+# CI holds the offset row at tt only. The record is rewritten whole, failures too.
+OFFSET_OUT := $(BUILD)/offset_corners
+OFFSET_SIM := $(SIGNOFF) sim signoff/detector.toml offset --corner $(CI_CORNERS) --samples 30 -j 3
+OFFSET_RECORD := doc/offset_corners.rst
+
+offset-corners: all
+	rm -rf $(OFFSET_OUT)
+	mkdir -p $(OFFSET_OUT)
+	$(OFFSET_SIM) --out $(OFFSET_OUT)/run > $(OFFSET_OUT)/sim.log 2>&1; echo $$? > $(OFFSET_OUT)/sim.status
+	python3 doc/offset_corners.py --run $(OFFSET_OUT)/run --record $(OFFSET_RECORD) \
+	  --command '$(OFFSET_SIM) --out $(OFFSET_OUT)/run' --status "$$(cat $(OFFSET_OUT)/sim.status)" --log $(OFFSET_OUT)/sim.log
 
 # the test register through the stock OpenROAD flow, in build/flow
 flow:

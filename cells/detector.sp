@@ -34,37 +34,42 @@ xsparen VSS GAP_SPARE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same load as a flop
 * the push trip at VREF.
 xd1p VDD D1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clock pin has two more gates
 xd1n VSS D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ clock pin has two more gates
-xd1a VSS D1 VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ aperture, trip near VREF
+xd1a VSS D1 VSS VSS sg13_lv_nmos w=1.4u l=0.13u $ aperture, trip -0.7, -1.0, +1.5 mV at tt, ss_cold, ff_hot
 xd2p VDD D2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clock pin has two more gates
 xd2n VSS D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ clock pin has two more gates
-xd2a VSS D2 VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ aperture, same as D1
+xd2a VSS D2 VSS VSS sg13_lv_nmos w=1.4u l=0.13u $ aperture, same as D1
 
 * flip-flops
 xflop1 D1 C1 Q1 VDD VSS tspc_flop
 xflop2 D2 C2 Q2 VDD VSS tspc_flop
 
 * control gates
-* The series resistor gives VREF about the source resistance of the tap, so the
-* kickback of both starving gates settles alike.
-xrref VREF VREF_IN VSS rhigh w=0.5u l=14u $ 38 kOhm, with the 10 kOhm pin near the 0.9 V tap
-xdecref VSS VREF_IN VSS VSS sg13_lv_pmos w=1u l=1.5u $ grounded pmos, about 20 fF
-xdeccmp VSS VCMP VSS VSS sg13_lv_pmos w=1u l=1.5u $ grounded pmos, about 20 fF
+* The series resistor slows VREF_IN like a tap of the divider. With the starving
+* gates as most of each node's capacitance the trip hardly depends on it (ff_hot,
+* 50 kOhm tap: +1.5 mV at this length, +2.5 mV at 4 um), so it is kept.
+xrref VREF VREF_IN VSS rhigh w=0.5u l=14u $ 45.7 kOhm at tt, 55.7 kOhm with the pin
+* The starving gates carry most of the control capacitance, so the decoupling is
+* small and VCMP keeps the old 2.7 um2 of gate that the tap time constant allows.
+xdecref VSS VREF_IN VSS VSS sg13_lv_pmos w=0.3u l=0.5u $ grounded pmos, about 2 fF
+xdeccmp VSS VCMP VSS VSS sg13_lv_pmos w=0.3u l=0.5u $ grounded pmos, about 2 fF
 .ends detector
 
 .subckt starved_cell IN OUT CTRL VDD VSS
-xstarvea OUT CTRL VDD VDD sg13_lv_pmos w=0.3u l=1.8u $ one of two fingers, 1.08 um2 in all for matching
-xstarveb OUT CTRL VDD VDD sg13_lv_pmos w=0.3u l=1.8u $ one of two fingers, 1.8 uA in all at tt
+xstarvea OUT CTRL VDD VDD sg13_lv_pmos w=0.46u l=2.8u $ one of two fingers, 2.6 um2 in all, wide against the width error
+xstarveb OUT CTRL VDD VDD sg13_lv_pmos w=0.46u l=2.8u $ one of two fingers, 2.1 uA in all at tt
 xpull OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ overrides the starving current, low mismatch
 xload VDD OUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ trims the starved delay
 .ends starved_cell
 
 * The first inverter of each line reads the slow starved ramp, so its threshold
-* mismatch turns straight into trip-point offset.
+* mismatch turns straight into trip-point offset. A strong PMOS and a weak NMOS
+* put the threshold high, where the ramp has gained more delay per mV of VCMP, and
+* the PMOS then sets the mismatch with its lower Vt spread.
 .subckt first_inverter IN OUT VDD VSS
-xpa OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
-xpb OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
-xna OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
-xnb OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.48u $ one of two fingers, 0.29 um2 in all for matching
+xpa OUT IN VDD VDD sg13_lv_pmos w=0.36u l=0.18u $ one of two fingers, strong, wider than minimum against the width error
+xpb OUT IN VDD VDD sg13_lv_pmos w=0.36u l=0.18u $ one of two fingers, strong, wider than minimum against the width error
+xna OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.96u $ one of two fingers, weak, raises the threshold
+xnb OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.96u $ one of two fingers, weak, raises the threshold
 .ends first_inverter
 
 .subckt detector_inverter IN OUT VDD VSS
@@ -72,11 +77,11 @@ xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, lowest energy
 xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, lowest energy
 .ends detector_inverter
 
-* The long channel slows the ring at tt so the starved share, and the period
-* spread across corners, stays near 3:1.
+* The long channel adds delay outside the starved cell, which spreads less over
+* the corners than the starved delay, so the ss_cold period stays under 7.3 ns.
 .subckt slow_inverter IN OUT VDD VSS
-xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.6u $ ring period 7.9 ns at ss_cold
-xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ ring period 7.9 ns at ss_cold
+xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.6u $ ring period 7.2 ns at ss_cold
+xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ ring period 7.2 ns at ss_cold
 .ends slow_inverter
 
 * true single-phase flop, rising edge

@@ -217,3 +217,139 @@ code in the same way. A 0.76 µm load ran at every corner and read 17.2, 9.3
 and 26.0 mV at tt, ss_cold and ff_hot (signoff sim on commit a063392 with the
 patch applied), so that is the planted width. The design itself reads 6.5,
 4.0 and 10.0 mV.
+
+Offset bench lost the trip at ss_cold
+-------------------------------------
+
+The offset bench ramped VCMP at a fixed 2 mV/ns and then searched a fine
+window from 8 mV below to 2 mV above the coarse result. At ss_cold the ring
+period is near 8 ns, so the coarse ramp moved about 17 mV a period and its
+error did not fit the fine window. The bench now measures the ring period in
+its first pass and sets every later ramp in steps per period. A pass reads the
+trip up to about one step high and a quarter of a step low (30 samples at each
+CI corner, the largest readings 1.14 and -0.26 steps), so the next window spans
+two steps below and one above, ramped over 15 periods, until the step is
+0.25 mV a period. A first version ended each run at the top of its ramp, and
+in 14 of 30 samples of one sizing the last decision had not reached Q1 by
+then. Every run now holds the ramp's top for two more periods. A sample that
+finds no trip prints an error and no figure.
+
+On the sizes of commit c6da0be the new bench read every sample at every corner
+(schematic, 30 samples): 4.86 mV at tt, 3.55 mV at ss_cold and 7.01 mV at
+ff_hot. At tt the old and new benches agree sample by sample within 0.32 mV
+and give the same sigma. The 3.96 mV quoted above was measured before the
+starving PMOS and first inverter were split into two fingers, and the split
+raised the schematic figure to 4.86 mV. A sample takes about 14 s at tt, as
+before.
+
+Offset at ff_hot
+----------------
+
+The offset sigma at ff_hot was 7.0 mV on the schematic, because the starved
+delay gains fewer ps per mV of VCMP there (3.6 ps/mV against 10.5 ps/mV at
+tt). Mismatch was switched on for one group of devices at a time by giving
+every other device ``mm_ok=0``, the kit's switch for its mismatch draw, in a
+scratch copy of the cell (30 samples each, schematic, commit c6da0be sizes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt (mV)
+     - ff_hot (mV)
+   * - starving PMOS
+     - 3.40
+     - 4.24
+   * - first inverters
+     - 2.87
+     - 4.64
+   * - detector inverters
+     - 1.01
+     - 1.99
+   * - flip-flops
+     - 0.71
+     - 1.22
+   * - pull NMOS and trim load of the starved cell
+     - 0.49
+     - 0.94
+   * - ring inverters
+     - 0.17
+     - not run
+   * - all devices
+     - 4.86
+     - 7.01
+
+The kit draws a width error of 4 nm for every device whatever its size, so
+fingers 0.3 µm wide cost matching that area does not buy back. With the same
+gate area, first inverters of 0.6 by 0.48 µm fingers gave 2.70 mV at ff_hot
+against 4.54 mV for 0.3 by 0.96 µm (first inverters alone). A strong PMOS and a
+weak NMOS in the first inverter move its threshold up the starved ramp, where
+the ramp has gained more delay per mV, and leave the PMOS, with the kit's
+smaller Vt spread, in charge of the threshold. The threshold must not climb
+too far, because at ff_hot the starving PMOS has the most overdrive and leaves
+saturation lowest on the ramp. In one trial sizing with a 0.3 by 0.15 µm PMOS
+and a 0.3 by 1.44 µm NMOS, the first inverters gave 2.5 mV at ff_hot alone,
+but switching only their mismatch off lowered the total from 5.26 to 3.51 mV.
+
+The starving PMOS fingers are now 0.46 by 2.8 µm, within the VCMP capacitance
+that the tap time constant allows, with the grounded-PMOS decoupling cut to
+0.3 by 0.5 µm so that VCMP keeps about its old 2.7 µm² of gate. The first
+inverter fingers are 0.36 by 0.18 µm (PMOS) and 0.3 by 0.96 µm (NMOS), and the
+apertures on D1 and D2 are 1.4 µm. The first inverters now draw about 2.5 µA
+more at tt and the starving PMOS slightly less (scratch copy of the cell with a
+0 V source in each group's supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit c6da0be sizes
+     - Present sizes
+   * - offset sigma, tt / ss_cold / ff_hot (30 samples)
+     - 4.86 / 3.55 / 7.01 mV
+     - 3.51 / 2.57 / 4.87 mV
+   * - ring period, tt / ss_cold / ff_hot
+     - 2.92 / 7.76 / 1.91 ns
+     - 3.07 / 7.22 / 2.18 ns
+   * - trip point, tt / ss_cold / ff_hot
+     - -1.44 / -0.58 / +0.62 mV
+     - -0.74 / -0.96 / +1.51 mV
+   * - dead zone at VCMP, tt / ss_cold / ff_hot
+     - 7.07 / 4.23 / 9.66 mV
+     - 7.26 / 4.87 / 9.77 mV
+   * - detector current at tt
+     - 31.3 µA
+     - 32.7 µA
+
+The offsets are from ``signoff sim signoff/regulator.toml offset --schematic
+--samples 30`` at each corner and the rest from the block bench blk_detector
+with ``--schematic``. The extracted detector of the present sizes has not been
+simulated, because its layout is being redrawn.
+
+Series resistor on VREF
+-----------------------
+
+The rhigh in series with VREF_IN was described as 38 kOhm but reads 45.7 kOhm
+at tt (55.7 kOhm with the 10 kOhm pin). With the present sizes most of each
+control node's capacitance is starving gate, and VREF_IN carries about twice
+the gate of VCMP. The trip at ff_hot then depends little on the resistor
+(block bench, schematic, VCMP source changed in a scratch copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rhigh length
+     - trip, 50 kOhm source
+     - trip, 30 kOhm source
+   * - 14 µm (45.7 kOhm at tt)
+     - +1.51 mV
+     - +0.33 mV
+   * - 9 µm
+     - +1.72 mV
+     - +0.60 mV
+   * - 4 µm
+     - +2.55 mV
+     - +1.36 mV
+
+The 14 µm resistor gives the smallest trip at the 0.9 V tap, where an offset
+costs the output most, so it is kept and its comment now gives its real value.

@@ -141,6 +141,7 @@ ngspice 45, Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`):
 | `make test` | builds everything from source, runs the unit tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
 | `make model-profiles` | runs the model bench at the three CI corners and then the model over three long load profiles, and rewrites `doc/model_profiles.rst` (outside CI, about 8 minutes on 2 cores) |
 | `make crossings` | runs every block bench at the five crossings and the CI corners, and the start-up bench at ff, 1.32 V, 0 °C, and rewrites `doc/crossings.rst` (outside CI, about 10 minutes on 2 cores) |
+| `make offset-corners` | runs 30 fixed-seed samples of the offset bench on the extracted detector at tt, ss_cold and ff_hot, and rewrites `doc/offset_corners.rst` (outside CI, about 10 minutes on 3 cores) |
 | `make logic` | runs the test register's self-checking bench and its reset test in Icarus |
 | `make flow` | takes the test register through the stock OpenROAD flow in `build/flow` and times it at the slow and fast corners |
 | `make plots` | reruns the load step, start-up and dead-zone benches at the CI corners and redraws the datasheet's plots |

@@ -124,62 +124,19 @@ startup_oscillator) are judged at ff_high_cold as well.
 Push at ss_low_hot
 ------------------
 
-The 0.9 V code gives 2.42 mA of push at ss_low_hot, below its 2.6 mA budget,
-against 2.69 mA at ss_cold. With 0.18 V across it the push device works in its
-linear region, where the lower mobility at 85 °C costs more current than the
-lower threshold gains. The push is kept at 4.9 µm units and the case stands
-in the pending list, because the push that meets the budget there costs the
-fast end more than the shortfall costs the slow one.
+With 0.18 V across it at the 0.9 V code, the push unit works in its linear
+region at ss_low_hot, where the lower mobility at 85 °C costs more current
+than the lower threshold gains. The 4.9 by 0.2 µm unit gave 2.42 mA there,
+below the 2.6 mA budget. The unit is now 7.6 by 0.3 µm, which gives 2.62 mA
+at ss_low_hot and 8.13 mA at ff_hot, because a longer unit spreads less
+between the two corners. A 5.4 by 0.2 µm unit gives 2.66 mA at ss_low_hot
+but 8.82 mA at ff_hot. The design notes compare the three units on the loop
+benches.
 
-A 5.4 µm unit was tried. It gives 2.66 mA at ss_low_hot and 2.96 mA at
-ss_cold, and 9.85 mA at ff_high_cold, where the charge quantum is 23 pC
-(loop latency about 2.37 ns), within its 28 pC budget. The table compares
-both widths on the loop benches at the 0.9 V code with 2 mA, each run by
-``signoff sim`` at one corner with ``--at code=9`` (schematic, detector of
-the earlier sizing).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench and corner
-     - Figure
-     - 4.9 µm
-     - 5.4 µm
-   * - regulation, ff_hot
-     - error_mv
-     - +5.65
-     - +6.58
-   * - regulation, ff_hot
-     - ripple_mv
-     - 34.7
-     - 37.6
-   * - regulation, ff_hot
-     - high_mv
-     - +25.0
-     - +28.5
-   * - regulation, ss_low_hot
-     - error_mv
-     - −4.22
-     - −5.50
-   * - regulation, ss_low_hot
-     - low_mv
-     - −20.8
-     - −21.1
-   * - loadstep, ss_low_hot
-     - droop_mv
-     - 24.8
-     - 25.1
-   * - loadstep, ss_low_hot
-     - recovery_ns
-     - 0
-     - 0
-
-Every row is met with either width. With 4.9 µm units the output at
-ss_low_hot stays 20.8 mV or less below the code under 2 mA and recovers from
-the load step at once, so the shortfall costs only margin. With 5.4 µm the
-top of the limit cycle at ff_hot lies 28.5 mV above the code, past the 27 mV
-swing that the error budget allows and 1.5 mV inside the 30 mV band of the
-recovery and start-up rows.
+The regulation bench at ss_low_hot and the 0.9 V code, outside CI, gives
+an error of −9.3 mV, a ripple of 29.9 mV and a lowest output 24.8 mV below
+the code with the 7.6 µm unit (``signoff sim benches/crossings.toml
+regulation --corner ss_low_hot --at code=9``, extracted detector).
 
 Other blocks
 ------------

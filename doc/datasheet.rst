@@ -55,8 +55,8 @@ Block diagram
        with TAP_OUT
      - schematic
    * - push
-     - 15 PMOS units of 4.9 µm in groups of 8, 4, 2 and 1, enabled by PEN and
-       switched by Q1
+     - 15 PMOS units of 7.6 by 0.3 µm in groups of 8, 4, 2 and 1, enabled by
+       PEN and switched by Q1
      - schematic
    * - pull
      - one NMOS, 2 µm wide in two fingers and 0.2 µm long, switched by Q2
@@ -286,8 +286,8 @@ their best figures, in the project's pending list:
      - 8.65 ns extracted
      - 8 ns; every loop row at ss_cold is met with it
    * - push current at ss, 1.08 V, 85 °C, design budget
-     - 2.42 mA at the 0.9 V code
-     - 2.6 mA; the loop rows hold at that crossing
+     - 2.62 mA at the 0.9 V code (schematic push)
+     - 2.6 mA, met
 
 VREF sensitivity
 ~~~~~~~~~~~~~~~~

@@ -217,3 +217,171 @@ code in the same way. A 0.76 µm load ran at every corner and read 17.2, 9.3
 and 26.0 mV at tt, ss_cold and ff_hot (signoff sim on commit a063392 with the
 patch applied), so that is the planted width. The design itself reads 6.5,
 4.0 and 10.0 mV.
+
+Push current at ss, 1.08 V, 85 °C
+---------------------------------
+
+The push of 4.9 by 0.2 µm units gave 2.42 mA at the 0.9 V code at ss_low_hot
+against its 2.6 mA budget. At that code the unit has only 0.18 V across it at
+1.08 V and 0.42 V at ff_hot, so the current at ff_hot is 3.3 times the current
+at ss_low_hot. Widening the unit to 5.4 µm gave 2.66 mA at ss_low_hot and 8.82
+mA at ff_hot, and raised the top of the 2 mA limit cycle at ff_hot and the 0.9
+V code from 28.1 to 29.3 mV above the code.
+
+A longer unit narrows the spread between the two corners. With the unit width
+fixed, the ratio of the 0.9 V code current at ff_hot to that at ss_low_hot is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length
+     - 0.13 µm
+     - 0.15 µm
+     - 0.2 µm
+     - 0.25 µm
+     - 0.3 µm
+     - 0.4 µm
+     - 0.5 µm
+   * - ff_hot over ss_low_hot
+     - 3.91
+     - 3.63
+     - 3.32
+     - 3.19
+     - 3.11
+     - 3.02
+     - 2.98
+
+The unit is now 7.6 by 0.3 µm, in two fingers. It gives 2.62 mA at ss_low_hot
+and 8.13 mA at ff_hot (8.04 mA before). Its gate is 2.3 times larger, so the
+drivers were widened about 3 times and the gating about 1.5 times, and the
+enable stage about 1.5 times, which puts 3.3 fF on Q1 in place of 2.1 fF. From
+the edge of the stage that drives Q1 to the gate of group 3, the turn-on and
+turn-off delays are 0.53 and 0.60 ns at ss_cold (0.50 and 0.59 ns before) and
+0.27 and 0.28 ns at ff_hot (0.25 and 0.27 ns before). A 0.4 µm unit would take
+about 3 % less at ff_hot for 1.7 times the gate again.
+
+Block figures come from ``signoff sim benches/crossings.toml blk_push`` at each
+corner, and the delays from a scratch copy of that testbench that also probes
+the enable and gating nodes. The loop figures of the three widths are in the
+next section.
+
+Limit cycle at ss_cold and ff_hot
+---------------------------------
+
+The limit cycle under 2 mA is designed to stay within ±25 mV of the code,
+inside the 27 mV swing of the error budget. With the extracted detector the
+lowest output at ss_cold lies 24.4 to 28.0 mV below the code, and the highest
+at ff_hot and the 0.9 V code 27.2 mV above it. Both come from the detector's
+timing, and the output stage moves them by less than the scatter from one
+limit-cycle pattern to the next.
+
+At ss_cold the detector samples the output 5.4 to 6.5 ns before its Q1 edge,
+more than half of the 8.7 ns ring period. When a decision switches the push
+off, the output has gone on rising at (I_push − I_load)/C through that delay,
+and the next decision still finds it above the trip. The push therefore stays
+off for two ring periods and the output falls about 2·I_load·T_osc/C, 35 mV,
+from the top of the cycle. The model bench shows the same pattern, two periods
+off and three to five on, with the 4.9 and the 7.6 µm unit (2.6 to 3.0 mA at
+ss_cold).
+
+At ff_hot the top of the cycle is the trip plus (I_push − I_load)·(T_osc +
+latency + turn-off delay)/C. Each percent of push current moves it by about
+0.36 mV at the 0.9 V code, and the turn-off delay by 0.6 mV per 0.1 ns.
+
+.. list-table:: Lowest output at ss_cold and highest at ff_hot, mV from the code, 2 mA
+   :header-rows: 1
+
+   * - Push unit
+     - Detector
+     - ss_cold, 0.6 / 0.7 / 0.8 / 0.9 V
+     - ff_hot, 0.6 / 0.7 / 0.8 / 0.9 V
+   * - 4.9 by 0.2 µm
+     - extracted
+     - −27.7 / −28.4 / −28.6 / −27.4
+     - +16.0 / +18.9 / +20.3 / +28.1
+   * - 5.4 by 0.2 µm
+     - extracted
+     - −28.6 / −26.2 / −28.7 / −25.3
+     - not run / not run / +22.0 / +29.3
+   * - 7.6 by 0.3 µm
+     - extracted
+     - −24.4 / −28.0 / −27.4 / −27.0
+     - +17.1 / +16.7 / +21.9 / +27.2
+   * - 4.9 by 0.2 µm
+     - schematic
+     - −24.6 / stopped / −25.4 / −24.8
+     - stopped at every code
+   * - 7.6 by 0.3 µm
+     - schematic
+     - −22.1 / stopped / −23.2 / −21.1
+     - stopped at 0.8 and 0.9 V, 0.6 and 0.7 V not run
+
+Each figure is the ``low_mv`` or ``high_mv`` of ``signoff sim
+signoff/regulator.toml regulation`` at that corner, with ``--schematic`` in the
+last two rows. The stopped runs are described below. With the 7.6 µm unit the
+tt cycle lies between 15.7 mV below and 13.3 mV above the code.
+
+The model bench (``signoff sim signoff/regulator.toml model``) reads the ring
+period, latency and trips of each detector through the real divider and test
+mux. Its loop, run with the trips and the period moved, gives the sensitivities
+below for the 7.6 µm unit. The latency is scaled with the period, because most
+of it is the starved ramp.
+
+.. list-table:: Model sensitivities, 7.6 µm unit
+   :header-rows: 1
+
+   * - Figure
+     - Trip at VCMP, per +1 mV
+     - Ring period, per +10 %
+   * - lowest output, ss_cold, 0.6 / 0.9 V code
+     - +1.1 / +1.4 mV
+     - −2.5 / −2.7 mV
+   * - highest output, ff_hot, 0.6 / 0.9 V code
+     - +1.2 / +1.7 mV
+     - +1.8 / +2.0 mV
+
+The loop trips that the model reads differ little between the two detectors
+(−0.9 mV extracted against −0.6 mV on the schematic at VCMP, ss_cold, and +1.4
+against −0.4 mV at ff_hot and the 0.9 V code), while the ring period differs by
+12 to 19 % (8.71 against 7.76 ns at ss_cold, 2.28 against 1.91 ns at ff_hot).
+The trip of the detector alone with a static VCMP (``blk_detector``) moves more
+at ff_hot, +5.0 mV extracted against +0.6 mV on the schematic, and −0.3 against
+−0.6 mV at ss_cold, so that figure alone does not predict the loop. With the
+schematic detector the model gives a lowest output of 23.3 and 24.6 mV below
+the code at ss_cold (0.6 and 0.9 V codes) and a highest of 12.0 and 18.9 mV
+above it at ff_hot. A redrawn detector that comes near the schematic's period
+would meet both targets with this output stage. Each mV at VCMP is 1.2 to 1.8
+mV at the output.
+
+A weaker pull helps only where it acts in the cycle. In the model at ss_cold,
+three quarters of today's pull raises the lowest output at the 0.6 V code by
+about 2 mV and leaves the 0.9 V code, where the pull stays off, unchanged. The
+pull has 0.38 mA at ss_low_hot against its 0.3 mA budget, so it was left as it
+is.
+
+Charge quantum
+--------------
+
+The plan's quantum I_push·T_R takes T_R as the ring period plus the flop's
+clock to Q, the push turn-on and the tap's time constant. At ss_cold that is
+8.65 + 0.47 + 0.65 + 1.1 to 1.4 ns, about 10.9 to 11.1 ns, so the 4.9 µm unit
+already gave 28.2 to 30.0 pC against 28 pC, and the 7.6 µm unit gives 31.9 to
+34.1 pC. At tt T_R is about 4.35 ns and the quantum 19.5 to 24.0 pC, and at
+ff_hot about 2.8 ns and 17.1 to 22.9 pC. The clock to Q comes from the model
+bench's detector run, the turn-on from its output-stage run, and the tap's time
+constant from ``blk_divider``. A push with 2.6 mA at ss_low_hot has at least
+2.9 mA at ss_cold at any length tried, so both budgets hold only if T_R at
+ss_cold falls to about 9.6 ns, which needs the ring period near its 8 ns
+budget. The ripple at ss_cold is 31.4 to 38.4 mV against the 100 mV limit.
+
+Regulation runs stopped with the schematic detector
+---------------------------------------------------
+
+With ``--schematic`` the regulation bench stopped with "timestep too small"
+at ss_cold and the 0.7 V code (node vref) for both push units, and at ff_hot
+on every code with the 4.9 µm unit (nodes vref, pen2 and code1) and on the
+0.8 and 0.9 V codes with the 7.6 µm unit. The 7.6 µm unit also stopped once
+with the extracted detector, at ff, 1.08 V, 85 °C and the 0.9 V code (node
+code1, 0.41 µs), where the 4.9 µm unit and a 7.7 µm unit ran. These stops
+follow no one block and are not mended. The case of the light-load stop in
+the design review stands for them.

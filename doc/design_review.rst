@@ -248,12 +248,15 @@ Crossings and layout
      - At ss, 1.08 V and 85 °C the push gives 2.42 mA at the 0.9 V code,
        under its 2.6 mA budget, because the hot device in its linear region
        is weaker than at ss_cold.
-     - None. A 5.4 µm push unit gives 2.66 mA there but puts the top of the
-       2 mA limit cycle at ff_hot 28.5 mV above the 0.9 V code, past the
-       27 mV swing budget. With the 4.9 µm unit the loop rows are met at
-       that crossing (lowest output 20.8 mV under the code, recovery 0 ns),
-       so the case is listed as pending.
-     - row crossing_push of ``make crossings``; pending row push_crossing
+     - The push unit is 7.6 by 0.3 µm, whose current spreads 3.1 times
+       between ff_hot and that crossing against 3.3 times at 0.2 µm. It
+       gives 2.62 mA there and 8.13 mA at ff_hot (8.04 mA before). A 5.4 by
+       0.2 µm unit gave 2.66 mA but put the top of the ff_hot limit cycle
+       29.3 mV above the 0.9 V code, against 27.2 mV with the longer unit
+       (extracted detector). The charge quantum at ss_cold rises past its
+       budget and stands in the pending list.
+     - row crossing_push of ``make crossings``; design notes, push current
+       at ss, 1.08 V, 85 °C
    * - L1
      - medium
      - A channel-routed first draw of the detector put 2.4 fF on each

@@ -146,15 +146,16 @@ budgets at every crossing, and its dead zone lies between 4.90 mV
 (ss_low_hot) and 9.25 mV (ff_high_cold). At the CI corners its ring period
 is 8.69 ns at ss_cold, past the 8 ns budget, which stands in the pending
 list, and its trip point at ff_hot is +4.99 mV, at the edge of the ±5 mV
-budget, against +0.97 mV on the schematic. The divider, test mux, pull and
+budget, against +0.62 mV on the schematic (``blk_detector`` with
+``--schematic``). The divider, test mux, pull and
 decap meet their budgets at every crossing. The decap follows the cap corner
 alone (905 pF at bcs, 1106 pF at wcs). The start-up peak at ff_high_cold with
-the 0.9 V code and no load is 0.912 V.
+the 0.9 V code and no load is 0.910 V.
 
 Last run
 --------
 
-Commit ec540ed, run on 2026-12-23 15:08 UTC by ``make crossings``.
+Commit 1a63c01, run on 2026-12-24 04:54 UTC by ``make crossings``.
 It ran these two commands, which ended with exit status 1 and 0.
 
 ::
@@ -201,6 +202,22 @@ Rows, blocks
    divider_ratio9,tt,-0.00104223,%,schematic
    divider_ratio9,ss_cold,-0.00135782,%,schematic
    divider_ratio9,ff_hot,-0.000400256,%,schematic
+   tap_out_error,ss_low_hot,0.438213,uV,schematic
+   tap_out_error,ff_high_cold,0.405413,uV,schematic
+   tap_out_error,ff_low_hot,0.339552,uV,schematic
+   tap_out_error,tt_passives_bcs,-0.0844544,uV,schematic
+   tap_out_error,tt_passives_wcs,-0.0844544,uV,schematic
+   tap_out_error,tt,-0.0844544,uV,schematic
+   tap_out_error,ss_cold,-0.204967,uV,schematic
+   tap_out_error,ff_hot,1.49589,uV,schematic
+   tap_out_settle,ss_low_hot,3.36352,us,schematic
+   tap_out_settle,ff_high_cold,2.09214,us,schematic
+   tap_out_settle,ff_low_hot,2.29892,us,schematic
+   tap_out_settle,tt_passives_bcs,2.27866,us,schematic
+   tap_out_settle,tt_passives_wcs,2.27934,us,schematic
+   tap_out_settle,tt,2.279,us,schematic
+   tap_out_settle,ss_cold,5.14718,us,schematic
+   tap_out_settle,ff_hot,2.08958,us,schematic
    crossing_period,ss_low_hot,7.67782,ns,configured
    crossing_period,ff_high_cold,1.99815,ns,configured
    crossing_period,ff_low_hot,4.06997,ns,configured
@@ -225,14 +242,14 @@ Rows, blocks
    crossing_trip,tt,0.66,mV,configured
    crossing_trip,ss_cold,-0.3427,mV,configured
    crossing_trip,ff_hot,4.9906,mV,configured
-   crossing_push,ss_low_hot,2.42235,mA,schematic
-   crossing_push,ff_high_cold,8.97295,mA,schematic
-   crossing_push,ff_low_hot,3.23213,mA,schematic
-   crossing_push,tt_passives_bcs,5.1274,mA,schematic
-   crossing_push,tt_passives_wcs,5.1274,mA,schematic
-   crossing_push,tt,5.1274,mA,schematic
-   crossing_push,ss_cold,2.69747,mA,schematic
-   crossing_push,ff_hot,8.04082,mA,schematic
+   crossing_push,ss_low_hot,2.618,mA,schematic
+   crossing_push,ff_high_cold,9.32521,mA,schematic
+   crossing_push,ff_low_hot,3.27088,mA,schematic
+   crossing_push,tt_passives_bcs,5.50633,mA,schematic
+   crossing_push,tt_passives_wcs,5.50633,mA,schematic
+   crossing_push,tt,5.50633,mA,schematic
+   crossing_push,ss_cold,3.02088,mA,schematic
+   crossing_push,ff_hot,8.12687,mA,schematic
    crossing_pull6,ss_low_hot,0.380925,mA,schematic
    crossing_pull6,ff_high_cold,0.953525,mA,schematic
    crossing_pull6,ff_low_hot,0.545693,mA,schematic
@@ -354,10 +371,12 @@ Rows, blocks
    | Tap ratio error at the 0.7 V code, divider alone | at least -0.5, at most 0.5 | 0.13869 | % | ff_hot | 0.13794 | 0.13869 | met on the schematic |
    | Tap ratio error at the 0.8 V code, divider alone | at least -0.5, at most 0.5 | -0.0011896 | % | ss_cold | -0.0011896 | -0.0003003 | met on the schematic |
    | Tap ratio error at the 0.9 V code, divider alone | at least -0.5, at most 0.5 | -0.0013578 | % | ss_cold | -0.0013578 | -0.00040026 | met on the schematic |
+   | ATEST less VTAP under TAP_OUT, 10 pF on ATEST, tester released | at least -250, at most 250 | 1.4959 | uV | ff_hot | -0.20497 | 1.4959 | met on the schematic |
+   | ATEST within 1 mV of VTAP after TAP_OUT is set, 10 pF on ATEST | at most 10 | 5.1472 | us | ss_cold | 2.0896 | 5.1472 | met on the schematic |
    | Ring period | at least 1, at most 8 | 8.6858 | ns | ss_cold | 1.9982 | 8.6858 | missed |
    | Dead zone at the divided node, detector alone | at least 3, at most 20 | 3.9582 | mV | ss_cold | 3.9582 | 10.084 | met |
    | Trip point less VREF, detector alone | at least -5, at most 5 | 4.9906 | mV | ff_hot | -0.3427 | 4.9906 | met |
-   | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.4223 | mA | ss_low_hot | 2.4223 | 8.973 | missed on the schematic |
+   | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.618 | mA | ss_low_hot | 2.618 | 9.3252 | met on the schematic |
    | Pull current at the 0.6 V code | at least 0.3, at most 4 | 0.38093 | mA | ss_low_hot | 0.38093 | 0.95352 | met on the schematic |
    | Pull current at the 0.7 V code | at least 0.3, at most 4 | 0.39315 | mA | ss_low_hot | 0.39315 | 1.0052 | met on the schematic |
    | Pull current at the 0.8 V code | at least 0.3, at most 4 | 0.40285 | mA | ss_low_hot | 0.40285 | 1.045 | met on the schematic |
@@ -386,30 +405,6 @@ Figures, blocks
    blk_divider tt: tap6_mv=500, ratio_err6_pct=-0.00044542, out_err6_mv=0.0026725, start=0.49999..0.50069, final=0.50557..0.50834, crossing=5.1578e-09..5.1757e-09, settle6_ns=0.12566, tap7_mv=500.69, ratio_err7_pct=0.13817, out_err7_mv=-0.96584, settle7_ns=0.11781, tap8_mv=500, ratio_err8_pct=-0.00090853, out_err8_mv=0.0072683, settle8_ns=0.10783, tap9_mv=500, ratio_err9_pct=-0.0010422, out_err9_mv=0.0093802, idiv_ua=4.5064, settle9_ns=0.10932, ron_tap_kohm=3.7503
    blk_divider ss_cold: tap6_mv=500, ratio_err6_pct=-0.0005908, out_err6_mv=0.0035448, start=0.49999..0.50069, final=0.5056..0.50837, crossing=6.1423e-09..6.4095e-09, settle6_ns=1.3595, tap7_mv=500.69, ratio_err7_pct=0.13794, out_err7_mv=-0.96425, settle7_ns=1.2197, tap8_mv=499.99, ratio_err8_pct=-0.0011896, out_err8_mv=0.0095167, settle8_ns=1.0923, tap9_mv=499.99, ratio_err9_pct=-0.0013578, out_err9_mv=0.012221, idiv_ua=3.4695, settle9_ns=1.1699, ron_tap_kohm=31.218
    blk_divider ff_hot: tap6_mv=500, ratio_err6_pct=-8.8629e-05, out_err6_mv=0.00053177, start=0.5..0.50069, final=0.50555..0.50833, crossing=5.1006e-09..5.1068e-09, settle6_ns=0.05685, tap7_mv=500.69, ratio_err7_pct=0.13869, out_err7_mv=-0.96951, settle7_ns=0.054202, tap8_mv=500, ratio_err8_pct=-0.0003003, out_err8_mv=0.0024024, settle8_ns=0.050603, tap9_mv=500, ratio_err9_pct=-0.00040026, out_err9_mv=0.0036023, idiv_ua=6.6226, settle9_ns=0.051916, ron_tap_kohm=1.5839
-   blk_detector ss_low_hot: first=3.3218e-08, last=1.1e-07, supply=-1.3518e-05, q1_fall=1.2141e-06, q2_fall=1.3758e-06, vcmp_q1=0.50012, vcmp_q2=0.50503, period_ns=7.6778, trip_mv=0.123, deadzone_mv=4.9025, idet_ua=13.518, energy_fj=112.09
-   blk_detector ff_high_cold: first=1.0348e-08, last=3.033e-08, supply=-7.0022e-05, q1_fall=1.3116e-06, q2_fall=1.6169e-06, vcmp_q1=0.50308, vcmp_q2=0.51233, period_ns=1.9982, trip_mv=3.0782, deadzone_mv=9.2527, idet_ua=70.022, energy_fj=184.69
-   blk_detector ff_low_hot: first=1.8451e-08, last=5.915e-08, supply=-3.0298e-05, q1_fall=1.2588e-06, q2_fall=1.4502e-06, vcmp_q1=0.50148, vcmp_q2=0.50728, period_ns=4.07, trip_mv=1.4788, deadzone_mv=5.8009, idet_ua=30.298, energy_fj=133.18
-   blk_detector tt_passives_bcs: first=1.6202e-08, last=5.083e-08, supply=-3.3918e-05, q1_fall=1.2355e-06, q2_fall=1.4573e-06, vcmp_q1=0.50077, vcmp_q2=0.50749, period_ns=3.4628, trip_mv=0.773, deadzone_mv=6.7197, idet_ua=33.918, energy_fj=140.94
-   blk_detector tt_passives_wcs: first=1.6849e-08, last=5.1453e-08, supply=-3.4045e-05, q1_fall=1.2316e-06, q2_fall=1.4461e-06, vcmp_q1=0.50065, vcmp_q2=0.50716, period_ns=3.4604, trip_mv=0.6548, deadzone_mv=6.501, idet_ua=34.045, energy_fj=141.37
-   blk_detector tt: first=1.6527e-08, last=5.1133e-08, supply=-3.4054e-05, q1_fall=1.2318e-06, q2_fall=1.4499e-06, vcmp_q1=0.50066, vcmp_q2=0.50727, period_ns=3.4606, trip_mv=0.66, deadzone_mv=6.6091, idet_ua=34.054, energy_fj=141.42
-   blk_detector ss_cold: first=3.8e-08, last=1.2486e-07, supply=-1.1071e-05, q1_fall=1.1987e-06, q2_fall=1.3293e-06, vcmp_q1=0.49966, vcmp_q2=0.50362, period_ns=8.6858, trip_mv=-0.3427, deadzone_mv=3.9582, idet_ua=11.072, energy_fj=103.86
-   blk_detector ff_hot: first=1.1096e-08, last=3.3885e-08, supply=-6.641e-05, q1_fall=1.3747e-06, q2_fall=1.7074e-06, vcmp_q1=0.50499, vcmp_q2=0.51507, period_ns=2.2788, trip_mv=4.9906, deadzone_mv=10.084, idet_ua=66.41, energy_fj=199.76
-   blk_push ss_low_hot: pen6=8, ipush6_ma=2.4461, pen7=9, ipush7_ma=2.5052, pen8=10, ipush8_ma=2.3606, pen9=14, ipush9_ma=2.4223, ileak_ua=0.0020576, idrv_ua=0.00044681, iopen_ua=0.0020576, iforce_ma=2.5954, istart=0.0054282, istart_ma=5.4282, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2506e-06, tprop_on_ns=0.456, tprop_off_ns=0.54, q1_charge=2.2478e-15, supply_charge=-1.2953e-10, output_charge=1.2935e-10, cq1_ff=2.0813, qdrv_pc=0.1808
-   blk_push ff_high_cold: pen6=8, ipush6_ma=6.6003, pen7=9, ipush7_ma=7.0286, pen8=10, ipush8_ma=7.2136, pen9=14, ipush9_ma=8.973, ileak_ua=0.00096462, idrv_ua=0.0019295, iopen_ua=0.00096462, iforce_ma=9.6139, istart=0.014143, istart_ma=14.143, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.204, tprop_off_ns=0.232, q1_charge=3.2898e-15, supply_charge=-4.8017e-10, output_charge=4.7993e-10, cq1_ff=2.4923, qdrv_pc=0.243
-   blk_push ff_low_hot: pen6=8, ipush6_ma=3.4366, pen7=9, ipush7_ma=3.469, pen8=10, ipush8_ma=3.2102, pen9=14, ipush9_ma=3.2321, ileak_ua=0.044448, idrv_ua=0.025465, iopen_ua=0.044448, iforce_ma=3.463, istart=0.0078321, istart_ma=7.8321, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.304, tprop_off_ns=0.34, q1_charge=2.544e-15, supply_charge=-1.7296e-10, output_charge=1.7276e-10, cq1_ff=2.3556, qdrv_pc=0.204
-   blk_push tt_passives_bcs: pen6=8, ipush6_ma=4.1647, pen7=9, ipush7_ma=4.3742, pen8=10, ipush8_ma=4.3649, pen9=14, ipush9_ma=5.1274, ileak_ua=0.00061532, idrv_ua=0.00056005, iopen_ua=0.00061532, iforce_ma=5.4936, istart=0.0090481, istart_ma=9.0481, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.29, tprop_off_ns=0.342, q1_charge=2.7307e-15, supply_charge=-2.7431e-10, output_charge=2.741e-10, cq1_ff=2.2756, qdrv_pc=0.2099
-   blk_push tt_passives_wcs: pen6=8, ipush6_ma=4.1647, pen7=9, ipush7_ma=4.3742, pen8=10, ipush8_ma=4.3649, pen9=14, ipush9_ma=5.1274, ileak_ua=0.00061532, idrv_ua=0.00056005, iopen_ua=0.00061532, iforce_ma=5.4936, istart=0.0090481, istart_ma=9.0481, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.29, tprop_off_ns=0.342, q1_charge=2.7307e-15, supply_charge=-2.7431e-10, output_charge=2.741e-10, cq1_ff=2.2756, qdrv_pc=0.2099
-   blk_push tt: pen6=8, ipush6_ma=4.1647, pen7=9, ipush7_ma=4.3742, pen8=10, ipush8_ma=4.3649, pen9=14, ipush9_ma=5.1274, ileak_ua=0.00061532, idrv_ua=0.00056005, iopen_ua=0.00061532, iforce_ma=5.4936, istart=0.0090481, istart_ma=9.0481, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2503e-06..1.2504e-06, tprop_on_ns=0.29, tprop_off_ns=0.342, q1_charge=2.7307e-15, supply_charge=-2.7431e-10, output_charge=2.741e-10, cq1_ff=2.2756, qdrv_pc=0.2099
-   blk_push ss_cold: pen6=8, ipush6_ma=2.6425, pen7=9, ipush7_ma=2.7282, pen8=10, ipush8_ma=2.5986, pen9=14, ipush9_ma=2.6975, ileak_ua=1.2897e-05, idrv_ua=7.7308e-05, iopen_ua=1.2897e-05, iforce_ma=2.8902, istart=0.0057967, istart_ma=5.7967, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2506e-06, tprop_on_ns=0.447, tprop_off_ns=0.539, q1_charge=2.2702e-15, supply_charge=-1.4419e-10, output_charge=1.4401e-10, cq1_ff=2.1021, qdrv_pc=0.1786
-   blk_push ff_hot: pen6=8, ipush6_ma=5.9786, pen7=9, ipush7_ma=6.3477, pen8=10, ipush8_ma=6.491, pen9=14, ipush9_ma=8.0408, ileak_ua=0.048366, idrv_ua=0.03071, iopen_ua=0.048366, iforce_ma=8.6152, istart=0.012901, istart_ma=12.901, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2002e-06..1.2003e-06, gate_rise=1.2502e-06..1.2503e-06, tprop_on_ns=0.221, tprop_off_ns=0.242, q1_charge=3.2809e-15, supply_charge=-4.3027e-10, output_charge=4.3003e-10, cq1_ff=2.4855, qdrv_pc=0.2491
-   blk_pull ss_low_hot: ipull6_ma=0.38093, ipull7_ma=0.39315, ipull8_ma=0.40285, ipull9_ma=0.41094, ileak_ua=0.00025932, idrv_ua=0.00010346, iopen_ua=0.00025932, q2_fall=5.094e-09, q2_rise=1.5101e-08, gate_rise=5.2542e-09, gate_fall=1.5299e-08, tprop_on_ns=0.16018, tprop_off_ns=0.19823, tprop_ns=0.19823, q2_charge=1.5294e-15, supply_charge=-1.2517e-14, cq2_ff=1.4161, qdrv_pc=0.012517
-   blk_pull ff_high_cold: ipull6_ma=0.95352, ipull7_ma=1.0052, ipull8_ma=1.045, ipull9_ma=1.0765, ileak_ua=0.0001915, idrv_ua=0.00045143, iopen_ua=0.0001915, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.1465e-09, gate_fall=1.5164e-08, tprop_on_ns=0.070058, tprop_off_ns=0.08445, tprop_ns=0.08445, q2_charge=2.1756e-15, supply_charge=-1.6278e-14, cq2_ff=1.6482, qdrv_pc=0.016278
-   blk_pull ff_low_hot: ipull6_ma=0.54569, ipull7_ma=0.57158, ipull8_ma=0.59182, ipull9_ma=0.60825, ileak_ua=0.0085374, idrv_ua=0.0063865, iopen_ua=0.0085374, q2_fall=5.0853e-09, q2_rise=1.5087e-08, gate_rise=5.1867e-09, gate_fall=1.5208e-08, tprop_on_ns=0.10144, tprop_off_ns=0.12113, tprop_ns=0.12113, q2_charge=1.695e-15, supply_charge=-1.3161e-14, cq2_ff=1.5694, qdrv_pc=0.013161
-   blk_pull tt_passives_bcs: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
-   blk_pull tt_passives_wcs: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
-   blk_pull tt: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
-   blk_pull ss_cold: ipull6_ma=0.42398, ipull7_ma=0.43514, ipull8_ma=0.44417, ipull9_ma=0.45186, ileak_ua=2.7263e-06, idrv_ua=1.2711e-05, iopen_ua=2.7263e-06, q2_fall=5.0947e-09, q2_rise=1.5103e-08, gate_rise=5.2561e-09, gate_fall=1.5303e-08, tprop_on_ns=0.16137, tprop_off_ns=0.19942, tprop_ns=0.19942, q2_charge=1.5392e-15, supply_charge=-1.2536e-14, cq2_ff=1.4252, qdrv_pc=0.012536
-   blk_pull ff_hot: ipull6_ma=0.79041, ipull7_ma=0.84016, ipull8_ma=0.87914, ipull9_ma=0.91038, ileak_ua=0.0085373, idrv_ua=0.0077248, iopen_ua=0.0085373, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.15e-09, gate_fall=1.5167e-08, tprop_on_ns=0.073659, tprop_off_ns=0.08878, tprop_ns=0.08878, q2_charge=2.1787e-15, supply_charge=-1.6586e-14, cq2_ff=1.6505, qdrv_pc=0.016586
    blk_testmux ss_low_hot: vcmp_atest_low_uv=-0.17177, vcmp_atest_high_uv=1.7857, vcmp_normal_err_uv=1.7857, ron_normal_kohm=15.355, vcmp_test_err_uv=0.10533, tap_out_ignored_uv=0.19234, tap_out_err_uv=0.43821, test_on=2.2426e-08, test_off=6.3609e-08, test_on_ns=2.3762, test_off_ns=3.559, tap_settle=3.4736e-06, tap_out_settle_us=3.3635
    blk_testmux ff_high_cold: vcmp_atest_low_uv=-0.61303, vcmp_atest_high_uv=5.8537, vcmp_normal_err_uv=5.8537, ron_normal_kohm=1.5996, vcmp_test_err_uv=0.0098366, tap_out_ignored_uv=0.048501, tap_out_err_uv=0.40541, test_on=2.0304e-08, test_off=6.226e-08, test_on_ns=0.25421, test_off_ns=2.21, tap_settle=2.2022e-06, tap_out_settle_us=2.0921
    blk_testmux ff_low_hot: vcmp_atest_low_uv=-39.586, vcmp_atest_high_uv=124.93, vcmp_normal_err_uv=124.93, ron_normal_kohm=4.1349, vcmp_test_err_uv=0.069532, tap_out_ignored_uv=0.28608, tap_out_err_uv=0.33955, test_on=2.0633e-08, test_off=6.2628e-08, test_on_ns=0.58294, test_off_ns=2.5783, tap_settle=2.409e-06, tap_out_settle_us=2.2989
@@ -418,6 +413,30 @@ Figures, blocks
    blk_testmux tt: vcmp_atest_low_uv=-0.48782, vcmp_atest_high_uv=1.3063, vcmp_normal_err_uv=1.3063, ron_normal_kohm=3.7488, vcmp_test_err_uv=-0.00063483, tap_out_ignored_uv=-0.0060701, tap_out_err_uv=-0.084454, test_on=2.0651e-08, test_off=6.2762e-08, test_on_ns=0.60133, test_off_ns=2.7119, tap_settle=2.3891e-06, tap_out_settle_us=2.279
    blk_testmux ss_cold: vcmp_atest_low_uv=-0.074609, vcmp_atest_high_uv=-0.059629, vcmp_normal_err_uv=-0.074609, ron_normal_kohm=32.125, vcmp_test_err_uv=-0.0034713, tap_out_ignored_uv=-0.021793, tap_out_err_uv=-0.20497, test_on=2.4155e-08, test_off=6.427e-08, test_on_ns=4.1049, test_off_ns=4.2203, tap_settle=5.2572e-06, tap_out_settle_us=5.1472
    blk_testmux ff_hot: vcmp_atest_low_uv=-37.915, vcmp_atest_high_uv=145.86, vcmp_normal_err_uv=145.86, ron_normal_kohm=1.5778, vcmp_test_err_uv=0.061144, tap_out_ignored_uv=0.45481, tap_out_err_uv=1.4959, test_on=2.01e-08, test_off=6.2274e-08, test_on_ns=0.04993, test_off_ns=2.2239, tap_settle=2.1996e-06, tap_out_settle_us=2.0896
+   blk_detector ss_low_hot: first=3.3218e-08, last=1.1e-07, supply=-1.3518e-05, q1_fall=1.2141e-06, q2_fall=1.3758e-06, vcmp_q1=0.50012, vcmp_q2=0.50503, period_ns=7.6778, trip_mv=0.123, deadzone_mv=4.9025, idet_ua=13.518, energy_fj=112.09
+   blk_detector ff_high_cold: first=1.0348e-08, last=3.033e-08, supply=-7.0022e-05, q1_fall=1.3116e-06, q2_fall=1.6169e-06, vcmp_q1=0.50308, vcmp_q2=0.51233, period_ns=1.9982, trip_mv=3.0782, deadzone_mv=9.2527, idet_ua=70.022, energy_fj=184.69
+   blk_detector ff_low_hot: first=1.8451e-08, last=5.915e-08, supply=-3.0298e-05, q1_fall=1.2588e-06, q2_fall=1.4502e-06, vcmp_q1=0.50148, vcmp_q2=0.50728, period_ns=4.07, trip_mv=1.4788, deadzone_mv=5.8009, idet_ua=30.298, energy_fj=133.18
+   blk_detector tt_passives_bcs: first=1.6202e-08, last=5.083e-08, supply=-3.3918e-05, q1_fall=1.2355e-06, q2_fall=1.4573e-06, vcmp_q1=0.50077, vcmp_q2=0.50749, period_ns=3.4628, trip_mv=0.773, deadzone_mv=6.7197, idet_ua=33.918, energy_fj=140.94
+   blk_detector tt_passives_wcs: first=1.6849e-08, last=5.1453e-08, supply=-3.4045e-05, q1_fall=1.2316e-06, q2_fall=1.4461e-06, vcmp_q1=0.50065, vcmp_q2=0.50716, period_ns=3.4604, trip_mv=0.6548, deadzone_mv=6.501, idet_ua=34.045, energy_fj=141.37
+   blk_detector tt: first=1.6527e-08, last=5.1133e-08, supply=-3.4054e-05, q1_fall=1.2318e-06, q2_fall=1.4499e-06, vcmp_q1=0.50066, vcmp_q2=0.50727, period_ns=3.4606, trip_mv=0.66, deadzone_mv=6.6091, idet_ua=34.054, energy_fj=141.42
+   blk_detector ss_cold: first=3.8e-08, last=1.2486e-07, supply=-1.1071e-05, q1_fall=1.1987e-06, q2_fall=1.3293e-06, vcmp_q1=0.49966, vcmp_q2=0.50362, period_ns=8.6858, trip_mv=-0.3427, deadzone_mv=3.9582, idet_ua=11.072, energy_fj=103.86
+   blk_detector ff_hot: first=1.1096e-08, last=3.3885e-08, supply=-6.641e-05, q1_fall=1.3747e-06, q2_fall=1.7074e-06, vcmp_q1=0.50499, vcmp_q2=0.51507, period_ns=2.2788, trip_mv=4.9906, deadzone_mv=10.084, idet_ua=66.41, energy_fj=199.76
+   blk_push ss_low_hot: pen6=8, ipush6_ma=2.6792, pen7=9, ipush7_ma=2.7489, pen8=10, ipush8_ma=2.5781, pen9=14, ipush9_ma=2.618, ileak_ua=0.0028006, idrv_ua=0.00076815, iopen_ua=0.0028006, iforce_ma=2.805, istart=0.005752, istart_ma=5.752, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.468, tprop_off_ns=0.545, q1_charge=3.5653e-15, supply_charge=-1.4033e-10, output_charge=1.3993e-10, cq1_ff=3.3012, qdrv_pc=0.4062
+   blk_push ff_high_cold: pen6=8, ipush6_ma=6.8833, pen7=9, ipush7_ma=7.3449, pen8=10, ipush8_ma=7.5318, pen9=14, ipush9_ma=9.3252, ileak_ua=0.00073357, idrv_ua=0.0033476, iopen_ua=0.00073357, iforce_ma=9.9913, istart=0.014402, istart_ma=14.402, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2003e-06, gate_rise=1.2503e-06..1.2503e-06, tprop_on_ns=0.211, tprop_off_ns=0.234, q1_charge=4.9465e-15, supply_charge=-4.9949e-10, output_charge=4.9895e-10, cq1_ff=3.7473, qdrv_pc=0.5455
+   blk_push ff_low_hot: pen6=8, ipush6_ma=3.5487, pen7=9, ipush7_ma=3.5761, pen8=10, ipush8_ma=3.2849, pen9=14, ipush9_ma=3.2709, ileak_ua=0.041842, idrv_ua=0.038423, iopen_ua=0.041842, iforce_ma=3.5045, istart=0.0078715, istart_ma=7.8715, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2004e-06..1.2004e-06, gate_rise=1.2504e-06..1.2504e-06, tprop_on_ns=0.314, tprop_off_ns=0.348, q1_charge=3.8663e-15, supply_charge=-1.754e-10, output_charge=1.7494e-10, cq1_ff=3.5799, qdrv_pc=0.4603
+   blk_push tt_passives_bcs: pen6=8, ipush6_ma=4.4956, pen7=9, ipush7_ma=4.7346, pen8=10, ipush8_ma=4.718, pen9=14, ipush9_ma=5.5063, ileak_ua=0.0005974, idrv_ua=0.0010088, iopen_ua=0.0005974, iforce_ma=5.8996, istart=0.0094861, istart_ma=9.4861, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2504e-06..1.2504e-06, tprop_on_ns=0.303, tprop_off_ns=0.345, q1_charge=4.212e-15, supply_charge=-2.9497e-10, output_charge=2.945e-10, cq1_ff=3.51, qdrv_pc=0.4703
+   blk_push tt_passives_wcs: pen6=8, ipush6_ma=4.4956, pen7=9, ipush7_ma=4.7346, pen8=10, ipush8_ma=4.718, pen9=14, ipush9_ma=5.5063, ileak_ua=0.0005974, idrv_ua=0.0010088, iopen_ua=0.0005974, iforce_ma=5.8996, istart=0.0094861, istart_ma=9.4861, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2504e-06..1.2504e-06, tprop_on_ns=0.303, tprop_off_ns=0.345, q1_charge=4.212e-15, supply_charge=-2.9497e-10, output_charge=2.945e-10, cq1_ff=3.51, qdrv_pc=0.4703
+   blk_push tt: pen6=8, ipush6_ma=4.4956, pen7=9, ipush7_ma=4.7346, pen8=10, ipush8_ma=4.718, pen9=14, ipush9_ma=5.5063, ileak_ua=0.0005974, idrv_ua=0.0010088, iopen_ua=0.0005974, iforce_ma=5.8996, istart=0.0094861, istart_ma=9.4861, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2004e-06, gate_rise=1.2504e-06..1.2504e-06, tprop_on_ns=0.303, tprop_off_ns=0.345, q1_charge=4.212e-15, supply_charge=-2.9497e-10, output_charge=2.945e-10, cq1_ff=3.51, qdrv_pc=0.4703
+   blk_push ss_cold: pen6=8, ipush6_ma=2.999, pen7=9, ipush7_ma=3.1047, pen8=10, ipush8_ma=2.9442, pen9=14, ipush9_ma=3.0209, ileak_ua=1.718e-05, idrv_ua=0.00012289, iopen_ua=1.718e-05, iforce_ma=3.2367, istart=0.0063602, istart_ma=6.3602, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.463, tprop_off_ns=0.543, q1_charge=3.5443e-15, supply_charge=-1.6184e-10, output_charge=1.6145e-10, cq1_ff=3.2818, qdrv_pc=0.3983
+   blk_push ff_hot: pen6=8, ipush6_ma=6.0645, pen7=9, ipush7_ma=6.4505, pen8=10, ipush8_ma=6.5895, pen9=14, ipush9_ma=8.1269, ileak_ua=0.043654, idrv_ua=0.046653, iopen_ua=0.043654, iforce_ma=8.7073, istart=0.012779, istart_ma=12.779, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2003e-06, gate_rise=1.2503e-06..1.2503e-06, tprop_on_ns=0.226, tprop_off_ns=0.247, q1_charge=4.9278e-15, supply_charge=-4.3536e-10, output_charge=4.348e-10, cq1_ff=3.7332, qdrv_pc=0.5615
+   blk_pull ss_low_hot: ipull6_ma=0.38093, ipull7_ma=0.39315, ipull8_ma=0.40285, ipull9_ma=0.41094, ileak_ua=0.00025932, idrv_ua=0.00010346, iopen_ua=0.00025932, q2_fall=5.094e-09, q2_rise=1.5101e-08, gate_rise=5.2542e-09, gate_fall=1.5299e-08, tprop_on_ns=0.16018, tprop_off_ns=0.19823, tprop_ns=0.19823, q2_charge=1.5294e-15, supply_charge=-1.2517e-14, cq2_ff=1.4161, qdrv_pc=0.012517
+   blk_pull ff_high_cold: ipull6_ma=0.95352, ipull7_ma=1.0052, ipull8_ma=1.045, ipull9_ma=1.0765, ileak_ua=0.0001915, idrv_ua=0.00045143, iopen_ua=0.0001915, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.1465e-09, gate_fall=1.5164e-08, tprop_on_ns=0.070058, tprop_off_ns=0.08445, tprop_ns=0.08445, q2_charge=2.1756e-15, supply_charge=-1.6278e-14, cq2_ff=1.6482, qdrv_pc=0.016278
+   blk_pull ff_low_hot: ipull6_ma=0.54569, ipull7_ma=0.57158, ipull8_ma=0.59182, ipull9_ma=0.60825, ileak_ua=0.0085374, idrv_ua=0.0063865, iopen_ua=0.0085374, q2_fall=5.0853e-09, q2_rise=1.5087e-08, gate_rise=5.1867e-09, gate_fall=1.5208e-08, tprop_on_ns=0.10144, tprop_off_ns=0.12113, tprop_ns=0.12113, q2_charge=1.695e-15, supply_charge=-1.3161e-14, cq2_ff=1.5694, qdrv_pc=0.013161
+   blk_pull tt_passives_bcs: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
+   blk_pull tt_passives_wcs: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
+   blk_pull tt: ipull6_ma=0.65318, ipull7_ma=0.67856, ipull8_ma=0.69804, ipull9_ma=0.71368, ileak_ua=0.00012314, idrv_ua=0.00012138, iopen_ua=0.00012314, q2_fall=5.0859e-09, q2_rise=1.5089e-08, gate_rise=5.185e-09, gate_fall=1.5212e-08, tprop_on_ns=0.09913, tprop_off_ns=0.12261, tprop_ns=0.12261, q2_charge=1.8114e-15, supply_charge=-1.4186e-14, cq2_ff=1.5095, qdrv_pc=0.014186
+   blk_pull ss_cold: ipull6_ma=0.42398, ipull7_ma=0.43514, ipull8_ma=0.44417, ipull9_ma=0.45186, ileak_ua=2.7263e-06, idrv_ua=1.2711e-05, iopen_ua=2.7263e-06, q2_fall=5.0947e-09, q2_rise=1.5103e-08, gate_rise=5.2561e-09, gate_fall=1.5303e-08, tprop_on_ns=0.16137, tprop_off_ns=0.19942, tprop_ns=0.19942, q2_charge=1.5392e-15, supply_charge=-1.2536e-14, cq2_ff=1.4252, qdrv_pc=0.012536
+   blk_pull ff_hot: ipull6_ma=0.79041, ipull7_ma=0.84016, ipull8_ma=0.87914, ipull9_ma=0.91038, ileak_ua=0.0085373, idrv_ua=0.0077248, iopen_ua=0.0085373, q2_fall=5.0764e-09, q2_rise=1.5079e-08, gate_rise=5.15e-09, gate_fall=1.5167e-08, tprop_on_ns=0.073659, tprop_off_ns=0.08878, tprop_ns=0.08878, q2_charge=2.1787e-15, supply_charge=-1.6586e-14, cq2_ff=1.6505, qdrv_pc=0.016586
    blk_decap ss_low_hot: v1=0.017133, v2=0.071376, cdecap_pf=1106.1
    blk_decap ff_high_cold: v1=0.020941, v2=0.08724, cdecap_pf=905
    blk_decap ff_low_hot: v1=0.020935, v2=0.087213, cdecap_pf=905.28
@@ -430,10 +449,12 @@ Figures, blocks
    row divider_ratio7, met on the schematic: 0.138693 % (at least -0.5, at most 0.5) at ff_hot; 8 values from 0.13794 to 0.13869
    row divider_ratio8, met on the schematic: -0.00118957 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0011896 to -0.0003003
    row divider_ratio9, met on the schematic: -0.00135782 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0013578 to -0.00040026
+   row tap_out_error, met on the schematic: 1.49589 uV (at least -250, at most 250) at ff_hot; 8 values from -0.20497 to 1.4959
+   row tap_out_settle, met on the schematic: 5.14718 us (at most 10) at ss_cold; 8 values from 2.0896 to 5.1472
    row crossing_period, missed: 8.68584 ns (at least 1, at most 8) at ss_cold; 8 values from 1.9982 to 8.6858, 1 outside
    row crossing_deadzone, met: 3.9582 mV (at least 3, at most 20) at ss_cold; 8 values from 3.9582 to 10.084
    row crossing_trip, met: 4.9906 mV (at least -5, at most 5) at ff_hot; 8 values from -0.3427 to 4.9906
-   row crossing_push, missed on the schematic: 2.42235 mA (at least 2.6) at ss_low_hot; 8 values from 2.4223 to 8.973, 1 outside
+   row crossing_push, met on the schematic: 2.618 mA (at least 2.6) at ss_low_hot; 8 values from 2.618 to 9.3252
    row crossing_pull6, met on the schematic: 0.380925 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.38093 to 0.95352
    row crossing_pull7, met on the schematic: 0.393145 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.39315 to 1.0052
    row crossing_pull8, met on the schematic: 0.402847 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.40285 to 1.045
@@ -457,31 +478,31 @@ Rows, startup
    :header-rows: 1
 
    row,where,value,unit,netlist
-   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9116054,V,schematic
-   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.911605,V,schematic
+   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9102032,V,schematic
+   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.910203,V,schematic
    startup_settle,ff_high_cold code=9.0 load_ma=0.0,0.0,ns,schematic
    startup_oscillator,ff_high_cold code=9.0 load_ma=0.0,1.0,,schematic
-   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9116054,V,schematic
-   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.911605,V,schematic
+   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9102032,V,schematic
+   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.910203,V,schematic
 
 ::
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Highest output during start-up | at most 1 | 0.91161 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9116 | 0.91161 | met on the schematic |
+   | Highest output during start-up | at most 1 | 0.9102 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9102 | 0.9102 | met on the schematic |
    | From the supply crossing 1.08 V until the output stays within 30 mV of its code | at most 1000 | 0 | ns | ff_high_cold code=9.0 load_ma=0.0 | 0 | 0 | met on the schematic |
    | Ring oscillator running after start-up (1 when it completes two periods in the last 100 ns) | at least 1 | 1 |  | ff_high_cold code=9.0 load_ma=0.0 | 1 | 1 | met on the schematic |
-   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.91161 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9116 | 0.91161 | met on the schematic |
+   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.9102 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9102 | 0.9102 | met on the schematic |
 
 Figures, startup
 ~~~~~~~~~~~~~~~~~~~
 
 ::
 
-   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.9116..0.91161, supply_ok=8.1818e-07, ring_edges=1.9048e-06, settle_ns=0, osc_running=1
-   row startup_peak, met on the schematic: 0.9116054 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9116 to 0.91161
+   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.9102..0.9102, supply_ok=8.1818e-07, ring_edges=1.9045e-06, settle_ns=0, osc_running=1
+   row startup_peak, met on the schematic: 0.9102032 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9102 to 0.9102
    row startup_settle, met on the schematic: 0 ns (at most 1000) at ff_high_cold code=9.0 load_ma=0.0
    row startup_oscillator, met on the schematic: 1 (at least 1) at ff_high_cold code=9.0 load_ma=0.0
-   row crossing_startup_peak, met on the schematic: 0.9116054 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9116 to 0.91161
+   row crossing_startup_peak, met on the schematic: 0.9102032 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9102 to 0.9102
    Not a sign-off. Schematic of divider, testmux, push, pull, decap; runs in build/crossings/startup/spec
 

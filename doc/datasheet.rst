@@ -307,7 +307,7 @@ The CI corners pair each process with one end of the supply and temperature
 ranges. Each block's shortest testbench also runs at five other
 combinations, outside CI, and is held to its block budget there
 (``make crossings``, recorded in ``crossings.rst`` beside this datasheet,
-run on commit e7d7245 with the extracted detector).
+run on commit 1a63c01 with the extracted detector).
 
 .. list-table::
    :header-rows: 1
@@ -317,12 +317,11 @@ run on commit e7d7245 with the extracted detector).
      - Result
    * - ss_low_hot
      - ss, 1.08 V, 85 °C, wcs
-     - every block budget met except the push at the 0.9 V code, 2.42 mA
-       against 2.6 mA; the loop rows hold there with the lowest output
-       20.8 mV under the code
+     - every block budget met, push 2.62 mA at the 0.9 V code; the loop
+       rows hold there with the lowest output 24.8 mV under the code
    * - ff_high_cold
      - ff, 1.32 V, 0 °C, bcs
-     - budgets met; start-up peak at the 0.9 V code without load 0.912 V
+     - budgets met; start-up peak at the 0.9 V code without load 0.910 V
    * - ff_low_hot
      - ff, 1.08 V, 85 °C, bcs
      - budgets met

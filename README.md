@@ -101,9 +101,9 @@ at VREF, against 3.07 ns, −1.38 mV, 7.07 mV and 29.8 µA on the schematic
 
 Each block's shortest bench also runs outside CI at five crossings of the
 ranges (`make crossings`, record in `doc/crossings.rst`, extracted detector).
-Every block meets its budget there except the push, which gives 2.42 mA at
-the 0.9 V code at ss, 1.08 V, 85 °C against 2.6 mA (listed). The start-up peak
-at ff, 1.32 V, 0 °C is 0.912 V. An unloaded start-up at ff_hot past two push
+Every block meets its budget there, and the push gives 2.62 mA at the 0.9 V
+code at ss, 1.08 V, 85 °C against 2.6 mA. The start-up peak at ff, 1.32 V,
+0 °C is 0.910 V. An unloaded start-up at ff_hot past two push
 events (`signoff sim signoff/regulator.toml startup_unloaded --corner ff_hot`
 on commit ccebf78, extracted detector, outside CI) settles at once and stays
 between 2.4 and 6.6 mV above the code after settling, and 14.3 mV above it at

@@ -55,8 +55,8 @@ Block diagram
        with TAP_OUT
      - schematic
    * - push
-     - 15 PMOS units of 4.9 µm in groups of 8, 4, 2 and 1, enabled by PEN and
-       switched by Q1
+     - 15 PMOS units of 7.6 by 0.3 µm in groups of 8, 4, 2 and 1, enabled by
+       PEN and switched by Q1
      - schematic
    * - pull
      - one NMOS, 2 µm wide in two fingers and 0.2 µm long, switched by Q2
@@ -286,8 +286,8 @@ their best figures, in the project's pending list:
      - 8.65 ns extracted
      - 8 ns; every loop row at ss_cold is met with it
    * - push current at ss, 1.08 V, 85 °C, design budget
-     - 2.42 mA at the 0.9 V code
-     - 2.6 mA; the loop rows hold at that crossing
+     - 2.62 mA at the 0.9 V code (schematic push)
+     - 2.6 mA, met
 
 VREF sensitivity
 ~~~~~~~~~~~~~~~~
@@ -307,7 +307,7 @@ The CI corners pair each process with one end of the supply and temperature
 ranges. Each block's shortest testbench also runs at five other
 combinations, outside CI, and is held to its block budget there
 (``make crossings``, recorded in ``crossings.rst`` beside this datasheet,
-run on commit e7d7245 with the extracted detector).
+run on commit 1a63c01 with the extracted detector).
 
 .. list-table::
    :header-rows: 1
@@ -317,12 +317,11 @@ run on commit e7d7245 with the extracted detector).
      - Result
    * - ss_low_hot
      - ss, 1.08 V, 85 °C, wcs
-     - every block budget met except the push at the 0.9 V code, 2.42 mA
-       against 2.6 mA; the loop rows hold there with the lowest output
-       20.8 mV under the code
+     - every block budget met, push 2.62 mA at the 0.9 V code; the loop
+       rows hold there with the lowest output 24.8 mV under the code
    * - ff_high_cold
      - ff, 1.32 V, 0 °C, bcs
-     - budgets met; start-up peak at the 0.9 V code without load 0.912 V
+     - budgets met; start-up peak at the 0.9 V code without load 0.910 V
    * - ff_low_hot
      - ff, 1.08 V, 85 °C, bcs
      - budgets met

@@ -6,7 +6,7 @@ rref vref_pin vref 10k
 
 * compared input, ramped through the tap source resistance at the 0.9 V code
 * The control section sets the flat part and the ramp of each pass.
-.param flat=24n ramp=50n low=0.45 high=0.55
+.param flat=30n ramp=50n low=0.45 high=0.55
 vcmp_pin vcmp_pin 0 pwl(0 {low} {flat} {low} {flat + ramp} {high})
 rcmp vcmp_pin vcmp 50k
 
@@ -23,7 +23,7 @@ xload_q2 q2 0 cparasitic c=9f
 set half = "$&half_level"
 
 * first pass, before the ring period is known
-let flat_time = 24n
+let flat_time = 30n
 let ramp_low = vref_level - 50m
 let ramp_high = vref_level + 50m
 let ramp_time = 50n
@@ -90,8 +90,16 @@ while pass lt passes
     let step = (ramp_high - ramp_low)/ramp_time*period
   end
 
-  * Q1 must hold high through the last period and a half of the flat part.
+  * Q1 must hold high through the last period and a half of the flat part, and
+  * from the third sampling edge on, since the flops start from an unknown state.
+  if edge_b gt flat_time
+    echo "Error: the flat part ended before the third sampling edge"
+    break
+  end
   let armed_from = flat_time - 1.5*period
+  if armed_from lt edge_b
+    let armed_from = edge_b
+  end
   meas tran q1_low min v(q1) from=$&armed_from to=$&flat_time
   meas tran q1_fall when v(q1)=$half fall=1 td=$&flat_time
   if q1_low lt half_level

@@ -231,16 +231,20 @@ CI corner, the largest readings 1.14 and -0.26 steps), so the next window spans
 two steps below and one above, ramped over 15 periods, until the step is
 0.25 mV a period. A first version ended each run at the top of its ramp, and
 in 14 of 30 samples of one sizing the last decision had not reached Q1 by
-then. Every run now holds the ramp's top for two more periods. A sample that
-finds no trip prints an error and no figure.
+then. Every run now holds the ramp's top for two more periods. On the extracted
+detector at ss_cold (period 8.8 ns) 9 of 30 samples stopped in the first pass,
+because Q1 was checked from 11 ns, before the flops had been clocked twice.
+The first flat part is now 30 ns and Q1 is checked only from the third sampling
+edge, and all 30 samples then found the trip. A sample that finds no trip
+prints an error and no figure.
 
 On the sizes of commit c6da0be the new bench read every sample at every corner
 (schematic, 30 samples): 4.86 mV at tt, 3.55 mV at ss_cold and 7.01 mV at
 ff_hot. At tt the old and new benches agree sample by sample within 0.32 mV
 and give the same sigma. The 3.96 mV quoted above was measured before the
 starving PMOS and first inverter were split into two fingers, and the split
-raised the schematic figure to 4.86 mV. A sample takes about 14 s at tt, as
-before.
+raised the schematic figure to 4.86 mV. Two samples at tt, one after the other, take
+33 s with the old bench and sizes and 34 s with the new ones.
 
 Offset at ff_hot
 ----------------

@@ -217,3 +217,27 @@ code in the same way. A 0.76 µm load ran at every corner and read 17.2, 9.3
 and 26.0 mV at tt, ss_cold and ff_hot (signoff sim on commit a063392 with the
 patch applied), so that is the planted width. The design itself reads 6.5,
 4.0 and 10.0 mV.
+
+Trip shift from the flop wiring
+-------------------------------
+
+The first interdigitated drawing ran the C and D nets on Metal2 trunks of one
+length through the flops' channel. Each C trunk lay beside the flop's inner
+node Y, and the D2 trunk ran beside the C2 trunk for 3.6 µm. The trip read
++5.6, +1.9 and +13.4 mV at tt, ss_cold and ff_hot (block bench blk_detector,
+extracted), against −1.4, −0.6 and +0.6 mV on the schematic. In scratch runs
+of the same bench at ff_hot with the extracted wire capacitances added to the
+schematic, 1.5 fF more on C1 and C2 moved the trip by +6.8 mV, and 1.5 fF more
+on D1 and D2 by −3.9 mV. The clock pin is therefore about 1.7 times as
+sensitive to load as the data pin, and equal C and D wiring does not cancel.
+
+The C trunks now run on the upper level of the channel, away from Y. Every
+C and D net jogs sideways by the same length on Metal4, flop1's to the left
+and flop2's to the right, so both flops get the same wiring, and the D loads
+end each D trunk where the C trunk ends. C1 and C2 carry 2.39 and 2.42 fF, D1
+and D2 2.28 and 2.31 fF, and the trip is +3.7, +1.2 and +9.0 mV at tt,
+ss_cold and ff_hot (extracted). The ff_hot figure is still far from the
+schematic's. A 2.8 µm aperture device on D1 and D2 in place of 1.6 µm brought
+it to +5.4 mV and the schematic to −4.3 mV (scratch runs), so the remaining
+shift needs less wire on the C nets, for example tap inverters beside the
+flops, rather than a larger data load alone.

@@ -9,15 +9,15 @@ import klayout.db as db
 import sg13g2_pycell_lib  # registers the SG13_dev library
 
 # device sizes (w, l) in um
-STARVE = (0.3, 1.8)
-FIRST = (0.3, 0.48)
+STARVE = (0.46, 2.8)
+FIRST_P, FIRST_N = (0.36, 0.18), (0.3, 0.96)
 SLOW_P, SLOW_N = (0.3, 0.6), (0.15, 0.6)
 PULL = (0.3, 0.2)
 TRIM = (0.15, 0.13)
 GAP_LOAD = (0.28, 0.13)
-APERTURE = (1.6, 0.13)
+APERTURE = (1.4, 0.13)
 LAUNCH_P, LAUNCH_N = (0.6, 0.13), (0.3, 0.13)
-DECAP = (1.0, 1.5)
+DECAP = (0.3, 0.5)
 RHIGH = (0.5, 14.0)
 PMIN, NMIN = (0.3, 0.13), (0.15, 0.13)
 
@@ -101,10 +101,10 @@ class Device:
 
 
 class Turned:
-    # PMOS on its side, global frame only
+    # a device on its side, global frame only
 
-    def __init__(self, size, x, y):
-        cell, active, gate, metal = shape("pmos", size)
+    def __init__(self, size, x, y, kind="pmos"):
+        cell, active, gate, metal = shape(kind, size)
         length = active.width()
         self.x1, self.x2 = x, x + active.height()
         self.bottom, self.top = y, y + length
@@ -336,18 +336,24 @@ logic.trunks.update({"C1": logic.levels[3], "C2": logic.levels[3], "D1": logic.l
 
 # matched array: eight identical columns, dummy, R C G G C R, dummy. A column holds one finger
 # of its line's starving PMOS and first inverter, a trim, pull and gap-load slot and one tap
-# inverter. The slots are live in the line's first column and VSS or VDD dummies elsewhere. SLOW lines run between the first inverter and the finger, MID
-# lines below the slots, so the two never run side by side.
+# inverter. The slots are live in the line's first column and VSS or VDD dummies elsewhere.
+# The finger's drain sits right above the first inverter's gate, the trim beside it, and the
+# SLOW lines cross that short join. The MID lines run below the slots.
 
-FIRST_WIDTH = width("pmos", FIRST)
-AXIS = gate_offset("pmos", FIRST) + FIRST[1] / 2
+AXIS = 0.58
 FINGER_X = max(round(AXIS - STARVE[0] / 2, 3), 0.41)
 GATE_STRAP = round(FINGER_X + STARVE[0] + 0.23, 3)
-COLUMN = max(1.5, round(FIRST_WIDTH + 0.34, 2), round(GATE_STRAP + 0.52, 2))
+FIRST_X = round(AXIS - gate_offset("pmos", FIRST_P) - FIRST_P[1] / 2, 3)
+FIRST_N_X = round(AXIS - gate_offset("nmos", FIRST_N) - FIRST_N[1] / 2, 3)
+TRIM_X = round(FIRST_X + width("pmos", FIRST_P) + 0.21, 3)
+COLUMN = round(max(GATE_STRAP + 0.52, FIRST_N_X + width("nmos", FIRST_N) + 0.36 - FIRST_N_X), 2)
+MID_X = round(FIRST_N_X + width("nmos", FIRST_N) - 0.15, 3)
+VDD_X, EDGE_X = -0.15, -0.34
 ORDER = (None, "ref", "cmp", "gap", "gap", "cmp", "ref", None)
 OUTPUT = {(1, "ref"): "C1", (2, "ref"): "RING1", (1, "cmp"): "D1", (2, "cmp"): "D2",
           (1, "gap"): "GAP_SPARE", (2, "gap"): "C2"}
-VDD_X, MID_X = -0.15, round(FIRST_WIDTH - 0.01, 3)
+S_PITCH = float(os.environ.get("S_PITCH", "0.43"))
+G_EXT = float(os.environ.get("G_EXT", "1.5"))
 
 # heights from the logic row up
 TAP_P = logic.vdd + 0.75
@@ -362,15 +368,19 @@ LOAD_BOTTOM = LOAD_PAD + 0.36
 LAUNCH_Y = PULL_PAD = LOAD_BOTTOM + height("nmos", GAP_LOAD) + 0.52
 PULL_BOTTOM = PULL_PAD + 0.36
 FN_BOTTOM = PULL_BOTTOM + height("nmos", PULL) + 0.75
-FP_BOTTOM = FN_BOTTOM + height("nmos", FIRST) + 0.62
-TRIM_BOTTOM = FP_BOTTOM + height("pmos", FIRST) + 0.3
-# The SLOW lines ramp apart above and below the trip, so VSS shields each from the others.
-LINES["VSS_U"] = FP_BOTTOM + 0.75
-for name in ("S_C", "VSS_Y", "S_R", "VSS_X", "S_G", "VSS_T"):
-    LINES[name] = round(list(LINES.values())[-1] + 0.8, 3)
+TAP_Y = FN_BOTTOM - 0.22
+FP_BOTTOM = FN_BOTTOM + height("nmos", FIRST_N) + 0.62
+PAD_Y = FP_BOTTOM + height("pmos", FIRST_P) + 0.28
+TRIM_BOTTOM = PAD_Y - (width("pmos", TRIM) - gate_offset("pmos", TRIM) - TRIM[1] / 2)
+# The gap line runs between the other two, so REF_SLOW and CMP_SLOW couple to it alike, and it
+# runs on past both ends by G_EXT, where it has the open edges that the other two have along
+# their length.
+LINES["S_R"] = round(PAD_Y + 0.25, 3)
+LINES["S_G"] = round(LINES["S_R"] + S_PITCH, 3)
+LINES["S_C"] = round(LINES["S_G"] + S_PITCH, 3)
 S_LINE = {"ref": LINES["S_R"], "gap": LINES["S_G"], "cmp": LINES["S_C"]}
 M_LINE = {"ref": LINES["M_R"], "gap": LINES["M_G"], "cmp": LINES["M_C"]}
-FINGER_BOTTOM = LINES["S_G"] + 0.5
+FINGER_BOTTOM = round(LINES["S_C"] + 0.145 - 0.23, 3)
 FINGER_TOP = FINGER_BOTTOM + width("pmos", STARVE)
 GATE_Y = FINGER_TOP - gate_offset("pmos", STARVE) - STARVE[1] / 2
 VREF_Y, VCMP_Y = GATE_Y + 0.25, GATE_Y - 0.25
@@ -392,9 +402,9 @@ def landing(x, y):
 def column(x, role, finger_index):
     axis = x + AXIS
     real = role is not None
-    p = Device(GLOBAL, "pmos", FIRST, x, FP_BOTTOM)
-    n = Device(GLOBAL, "nmos", FIRST, x, FN_BOTTOM)
-    trim = Turned(TRIM, x, TRIM_BOTTOM)
+    p = Device(GLOBAL, "pmos", FIRST_P, x + FIRST_X, FP_BOTTOM)
+    n = Device(GLOBAL, "nmos", FIRST_N, x + FIRST_N_X, FN_BOTTOM)
+    trim = Turned(TRIM, x + TRIM_X, TRIM_BOTTOM)
     finger = Turned(STARVE, x + FINGER_X, FINGER_BOTTOM)
     pull = Device(GLOBAL, "nmos", PULL, axis - width("nmos", PULL) + 0.15, PULL_BOTTOM)
     load = Device(GLOBAL, "nmos", GAP_LOAD, axis - width("nmos", GAP_LOAD) + 0.15, LOAD_BOTTOM)
@@ -408,39 +418,37 @@ def column(x, role, finger_index):
     GLOBAL.rect(CONT, strap_x - 0.08, GATE_Y - 0.08, strap_x + 0.08, GATE_Y + 0.08)
     strap(GLOBAL, strap_x, GATE_Y - 0.4, GATE_Y + 0.4, 0.105)
 
-    # first-inverter PMOS and trim on a VDD strap left of the column; the finger's drain
-    # reaches the first inverter's gate through the SLOW lines
+    # first-inverter PMOS on a VDD strap left of the column, the finger's drain straight above
+    # its gate, the trim right of it on the right neighbour's VDD strap
     vdd_x = x + VDD_X
     strap(GLOBAL, vdd_x, p.bottom, RAIL_A)
     GLOBAL.rect(METAL1, vdd_x - 0.08, p.bottom, p.left + 0.08, p.top)
-    for y1, y2 in (trim.lower, trim.upper):
-        GLOBAL.rect(METAL1, vdd_x - 0.08, y1, trim.x1 + 0.28, y2)
-    pad_y = p.top + 0.22
-    poly_pad(GLOBAL, axis, pad_y, narrow=True)
-    strap(GLOBAL, axis, pad_y, finger.lower[1])
+    GLOBAL.rect(METAL1, trim.x1 + 0.02, trim.lower[0], x + COLUMN + VDD_X + 0.08, trim.upper[1])
+    poly_pad(GLOBAL, axis, PAD_Y, narrow=True)
+    strap(GLOBAL, axis, PAD_Y, finger.lower[1])
     if real:
         via_stack(axis, S_LINE[role])
-    trim_y = (trim.gate_bottom + trim.gate_top) / 2
+    half = TRIM[1] / 2
     if real and finger_index == 1:
-        GLOBAL.rect(POLY, axis - 0.15, pad_y, axis + 0.15, trim.gate_top)
-        GLOBAL.rect(POLY, trim.poly_right - 0.02, trim.gate_bottom, axis - 0.15, trim.gate_top)
+        GLOBAL.rect(POLY, axis + 0.15, PAD_Y - half, trim.poly_left + 0.02, PAD_Y + half)
     else:
-        GLOBAL.rect(POLY, x - 0.45, trim.gate_bottom, trim.poly_left + 0.02, trim.gate_top)
-        poly_pad(GLOBAL, x - 0.3, trim_y)
+        GLOBAL.rect(POLY, trim.poly_right - 0.02, PAD_Y - half, x + COLUMN + VDD_X, PAD_Y + half)
+        poly_pad(GLOBAL, x + COLUMN + VDD_X, PAD_Y, narrow=True)
 
-    # first-inverter NMOS: source down to VSS, gate tap below it, drain to MID
-    tap_y = n.bottom - 0.22
-    poly_pad(GLOBAL, axis, tap_y)
-    GLOBAL.rect(POLY, n.gate_left, tap_y, n.gate_right, n.poly_bottom)
-    # The sources take VSS on Metal1 down the column's left edge, which keeps Metal2 for MID
-    # and lets the SLOW drains join on Metal1 under the LAUNCH line.
-    edge = x - 0.34
-    strap(GLOBAL, n.left, pull.middle, n.middle)
-    GLOBAL.rect(METAL1, edge - 0.08, pull.middle - 0.08, n.left + 0.08, pull.middle + 0.08)
-    strap(GLOBAL, edge, load.middle, pull.middle)
+    # first-inverter NMOS: source to the VSS edge, gate tap below it, drain to MID
+    poly_pad(GLOBAL, axis, TAP_Y)
+    GLOBAL.rect(POLY, axis - 0.09, TAP_Y, axis + 0.09, n.poly_bottom)
+    edge = x + EDGE_X
+    strap(GLOBAL, edge, LINES["VSS_V"], n.top)
+    GLOBAL.rect(METAL1, edge - 0.08, n.bottom, n.left + 0.08, n.top)
+    GLOBAL.rect(METAL1, edge - 0.08, pull.middle - 0.08, pull.left + 0.08, pull.middle + 0.08)
     GLOBAL.rect(METAL1, edge - 0.08, load.middle - 0.08, load.left + 0.08, load.middle + 0.08)
-    GLOBAL.rect(METAL1, load.left - 0.08, LINES["VSS_V"] - 0.145, x + 0.305, LOAD_PAD)
-    via_stack(x + 0.2, LINES["VSS_V"])
+    # via offset to the right, clear of the left neighbour's MID riser
+    y, via = LINES["VSS_V"], edge + 0.04
+    GLOBAL.rect(METAL1, via - 0.105, y - 0.145, via + 0.105, y + 0.145)
+    via1(GLOBAL, via, y)
+    GLOBAL.rect(METAL2, via - 0.1, y - 0.145, via + 0.4, y + 0.145)
+    via2(GLOBAL, via, y)
     strap(GLOBAL, tn.left, tn.middle, LINES["VSS_W"])
     via_stack(tn.left, LINES["VSS_W"])
 
@@ -453,7 +461,7 @@ def column(x, role, finger_index):
     live_load = role == "gap" and finger_index == 1
     if live_pull:
         via_stack(pull_pad, PULL_PAD)
-        strap(GLOBAL, pull.right, load.middle if live_load else pull.middle, tap_y)
+        strap(GLOBAL, pull.right, load.middle if live_load else pull.middle, TAP_Y)
         launch_pads.append(pull_pad)
     else:
         strap(GLOBAL, pull.left, PULL_PAD, pull.middle)
@@ -462,31 +470,35 @@ def column(x, role, finger_index):
         GLOBAL.rect(METAL1, load.left - 0.08, load.middle - 0.08, load.right + 0.08, load.middle + 0.08)
 
     # tap inverter, its gate on MID and its output rising to the flops
+    mid_x = x + MID_X
     if real:
         GLOBAL.rect(POLY, tn.gate_left, tp.poly_top, tn.gate_right, tn.poly_bottom)
-        GLOBAL.rect(METAL1, n.right - 0.08, n.middle - 0.145, x + MID_X + 0.105, n.middle + 0.145)
-        landing(x + MID_X, n.middle)
-        gate_pad(GLOBAL, tn, x + MID_X, MID_PAD, via=True)
-        GLOBAL.rect(METAL1, x + MID_X - 0.105, MID_PAD - 0.145, x + MID_X + 0.105, MID_PAD + 0.145)
-        GLOBAL.rect(METAL2, x + MID_X - 0.1, MID_PAD - 0.145, x + MID_X + 0.1, n.middle + 0.145)
-        via2(GLOBAL, x + MID_X, M_LINE[role])
+        GLOBAL.rect(POLY, p.gate_left, n.poly_top, p.gate_right, p.poly_bottom)
+        join = (n.top + p.bottom) / 2
+        strap(GLOBAL, p.right, join, p.middle)
+        GLOBAL.rect(METAL1, p.right - 0.08, join - 0.08, n.right + 0.08, join + 0.08)
+        strap(GLOBAL, n.right, n.middle, join)
+        landing(mid_x, n.middle)
+        gate_pad(GLOBAL, tn, mid_x, MID_PAD, via=True)
+        GLOBAL.rect(METAL1, mid_x - 0.105, MID_PAD - 0.145, mid_x + 0.105, MID_PAD + 0.145)
+        GLOBAL.rect(METAL2, mid_x - 0.1, MID_PAD - 0.145, mid_x + 0.1, n.middle + 0.145)
+        via2(GLOBAL, mid_x, M_LINE[role])
         via1(GLOBAL, strap_x, VREF_Y if CONTROL[role] == "VREF_IN" else VCMP_Y)
-        GLOBAL.rect(POLY, n.gate_left, n.poly_top, n.gate_right, p.poly_bottom)
-        strap(GLOBAL, p.right, n.middle, p.middle)
         strap(GLOBAL, tp.left, logic.vdd, tp.middle)
         GLOBAL.rect(METAL1, tp.right - 0.08, tp.middle, tn.right + 0.08, tn.middle)
         outputs[OUTPUT[finger_index, role]] = stack(GLOBAL, (tp.right + tn.right) / 2, OUT_Y)
         taps["S"].append(axis)
-        taps["M"].append(x + MID_X)
+        taps["M"].append(mid_x)
         return
 
     # dummy: PMOS terminals on VDD, NMOS terminals on VSS
-    GLOBAL.rect(METAL1, vdd_x - 0.08, p.top, p.right + 0.08, p.top + 0.16)
+    GLOBAL.rect(METAL1, vdd_x - 0.08, p.top, p.right + 0.08, p.top + 0.2)
     strap(GLOBAL, strap_x, GATE_Y, finger.upper[1], 0.105)
     GLOBAL.rect(METAL1, finger.x2, finger.upper[0], strap_x + 0.105, finger.upper[1])
-    GLOBAL.rect(METAL1, n.left - 0.08, tap_y - 0.08, n.right + 0.08, tap_y + 0.08)
-    strap(GLOBAL, n.left, tap_y, n.middle, 0.105)
-    strap(GLOBAL, n.right, tap_y, n.middle)
+    GLOBAL.rect(METAL1, edge - 0.08, TAP_Y - 0.08, n.right + 0.08, TAP_Y + 0.08)
+    GLOBAL.rect(METAL1, edge - 0.08, TAP_Y - 0.08, n.left + 0.08, n.top)
+    for side in (n.left, n.right):
+        strap(GLOBAL, side, TAP_Y, n.middle)
     GLOBAL.rect(METAL1, tn.left - 0.08, tn.middle - 0.08, tn.right + 0.08, tn.middle + 0.08)
     gate_pad(GLOBAL, tn, tn.gate_left - 0.08, MID_PAD)
     strap(GLOBAL, tn.left, tn.middle, MID_PAD)
@@ -500,13 +512,17 @@ taps = {"S": [], "M": []}
 launch_pads, outputs = [], {}
 for index, role in enumerate(ORDER):
     column(index * COLUMN, role, 1 if role not in ORDER[:index] else 2)
-ARRAY_RIGHT = (len(ORDER) - 1) * COLUMN + FIRST_WIDTH
+# the last column's trim needs the VDD strap of a column beyond it
+strap(GLOBAL, len(ORDER) * COLUMN + VDD_X, FP_BOTTOM, RAIL_A)
+ARRAY_RIGHT = len(ORDER) * COLUMN + VDD_X + 0.08
+ARRAY_EDGE = ARRAY_RIGHT + 0.3
 
 # lines, each as long as its neighbours
 for kind, lines in (("S", S_LINE), ("M", M_LINE)):
     start, end = min(taps[kind]) - 0.145, max(taps[kind]) + 0.145
     for role, y in lines.items():
-        line(GLOBAL, start, end, y, (SLOW if kind == "S" else MID)[role])
+        extra = G_EXT if (kind, role) == ("S", "gap") else 0
+        line(GLOBAL, start - extra, end + extra, y, (SLOW if kind == "S" else MID)[role])
 
 # control trunks: the same layer and length, each run past the array's end to its own
 # decoupling PMOS, the VREF_IN stub matching the VCMP link's extra length
@@ -607,10 +623,8 @@ for y, kind in ((0, "ptap1"), (logic.vdd, "ntap1"), (RAIL_A, "ntap1"), (CONTROL_
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{end - start:.3f}u", "l": f"{height}u"})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(start, y - height / 2)))
 # The VSS shields of the MID lines stop short of the LAUNCH riser on the right.
-for name in ("VSS_T", "VSS_X", "VSS_Y", "VSS_U"):
-    line(GLOBAL, left + 0.9, right - 0.9, LINES[name])
 for name in ("VSS_V", "VSS_W"):
-    line(GLOBAL, left + 0.9, ARRAY_RIGHT + 0.3, LINES[name])
+    line(GLOBAL, left + 0.9, ARRAY_EDGE, LINES[name])
 GLOBAL.rect(NWELL, left, logic.pmos_bottom - 0.4, right, TAP_P + 0.3 + 0.4)
 GLOBAL.rect(NWELL, -0.7, FP_BOTTOM - 0.31, ARRAY_RIGHT + 0.7, WELL_TOP)
 GLOBAL.rect(PSD, -0.6, FP_BOTTOM - 0.3, ARRAY_RIGHT + 0.6, FINGER_TOP + 0.18)

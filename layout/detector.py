@@ -318,7 +318,13 @@ def flop(frame, row, name, data, clock, out):
     rails(frame, row, p3)
     bar(frame, (n5, "right"), (n4, "left"), *row.bar_nmos)
     pad(frame, p3.gate_left, row.trunks[clock], row, clock)
-    strip(frame, [(p3, "right")], row.trunks[y], row, y)
+    # Y steps off p3's drain before it drops, clear of the clock gate beside it.
+    drop = p3.right + 0.25
+    frame.rect(METAL1, p3.right - 0.08, p3.bottom, drop + 0.08, p3.top)
+    strap(frame, drop, row.trunks[y], p3.top)
+    frame.rect(METAL1, drop - 0.105, row.trunks[y] - 0.145, drop + 0.105, row.trunks[y] + 0.145)
+    via1(frame, drop, row.trunks[y])
+    row.pin(y, frame.point(drop, 0)[0])
     strip(frame, [(n4, "right")], level)
 
     po, no = inverter(frame, row, 5.61)
@@ -352,8 +358,10 @@ VDD_X, EDGE_X = -0.15, -0.34
 ORDER = (None, "ref", "cmp", "gap", "gap", "cmp", "ref", None)
 OUTPUT = {(1, "ref"): "C1", (2, "ref"): "RING1", (1, "cmp"): "D1", (2, "cmp"): "D2",
           (1, "gap"): "GAP_SPARE", (2, "gap"): "C2"}
-S_PITCH = float(os.environ.get("S_PITCH", "0.43"))
-G_EXT = float(os.environ.get("G_EXT", "1.5"))
+SLOW_PITCH, SHIELD_SPACE = 1.2, 1.6
+# The gap SLOW line runs on past both ends of the others. That extra wire is the gap load's
+# share of the starved node, which the wire on all three lines would otherwise dilute.
+GAP_EXTENSION = 4.0
 
 # heights from the logic row up
 TAP_P = logic.vdd + 0.75
@@ -365,19 +373,21 @@ for name in ("M_C", "M_G", "M_R", "VSS_V"):
     LINES[name] = round(list(LINES.values())[-1] + 0.8, 3)
 LOAD_PAD = LINES["VSS_V"] + 0.45
 LOAD_BOTTOM = LOAD_PAD + 0.36
-LAUNCH_Y = PULL_PAD = LOAD_BOTTOM + height("nmos", GAP_LOAD) + 0.52
-PULL_BOTTOM = PULL_PAD + 0.36
-FN_BOTTOM = PULL_BOTTOM + height("nmos", PULL) + 0.75
-TAP_Y = FN_BOTTOM - 0.22
+PULL_BOTTOM = LOAD_BOTTOM + height("nmos", GAP_LOAD) + 0.6
+LAUNCH_Y = PULL_PAD = PULL_BOTTOM + height("nmos", PULL) + 0.36
+TAP_Y = PULL_PAD + 0.55
+FN_BOTTOM = TAP_Y + 0.22
 FP_BOTTOM = FN_BOTTOM + height("nmos", FIRST_N) + 0.62
 PAD_Y = FP_BOTTOM + height("pmos", FIRST_P) + 0.28
 TRIM_BOTTOM = PAD_Y - (width("pmos", TRIM) - gate_offset("pmos", TRIM) - TRIM[1] / 2)
-# The gap line runs between the other two, so REF_SLOW and CMP_SLOW couple to it alike, and it
-# runs on past both ends by G_EXT, where it has the open edges that the other two have along
-# their length.
+# The SLOW lines lie between two VSS shields, which keep LAUNCH and the control trunks off
+# the outer two. The gap line in the middle couples to REF_SLOW and CMP_SLOW alike.
+SHIELDS = ("VSS_S", "VSS_T")
 LINES["S_R"] = round(PAD_Y + 0.25, 3)
-LINES["S_G"] = round(LINES["S_R"] + S_PITCH, 3)
-LINES["S_C"] = round(LINES["S_G"] + S_PITCH, 3)
+LINES["VSS_S"] = round(LINES["S_R"] - SHIELD_SPACE, 3)
+LINES["S_G"] = round(LINES["S_R"] + SLOW_PITCH, 3)
+LINES["S_C"] = round(LINES["S_G"] + SLOW_PITCH, 3)
+LINES["VSS_T"] = round(LINES["S_C"] + SHIELD_SPACE, 3)
 S_LINE = {"ref": LINES["S_R"], "gap": LINES["S_G"], "cmp": LINES["S_C"]}
 M_LINE = {"ref": LINES["M_R"], "gap": LINES["M_G"], "cmp": LINES["M_C"]}
 FINGER_BOTTOM = round(LINES["S_C"] + 0.145 - 0.23, 3)
@@ -452,7 +462,8 @@ def column(x, role, finger_index):
     strap(GLOBAL, tn.left, tn.middle, LINES["VSS_W"])
     via_stack(tn.left, LINES["VSS_W"])
 
-    # pull and gap load, the pull's gate on the LAUNCH line between them
+    # The pull's gate is contacted above it, on the LAUNCH line, so that LAUNCH crosses the
+    # three live pulls' SLOW straps alike and never the gap load's link below.
     pull_pad = pull.gate_left - 0.08
     gate_pad(GLOBAL, pull, pull_pad, PULL_PAD)
     gate_pad(GLOBAL, load, load.gate_left - 0.08, LOAD_PAD)
@@ -521,8 +532,9 @@ ARRAY_EDGE = ARRAY_RIGHT + 0.3
 for kind, lines in (("S", S_LINE), ("M", M_LINE)):
     start, end = min(taps[kind]) - 0.145, max(taps[kind]) + 0.145
     for role, y in lines.items():
-        extra = G_EXT if (kind, role) == ("S", "gap") else 0
+        extra = GAP_EXTENSION if (kind, role) == ("S", "gap") else 0
         line(GLOBAL, start - extra, end + extra, y, (SLOW if kind == "S" else MID)[role])
+SLOW_END = max(taps["S"]) + 0.145 + GAP_EXTENSION
 
 # control trunks: the same layer and length, each run past the array's end to its own
 # decoupling PMOS, the VREF_IN stub matching the VCMP link's extra length
@@ -622,9 +634,9 @@ for y, kind in ((0, "ptap1"), (logic.vdd, "ntap1"), (RAIL_A, "ntap1"), (CONTROL_
         start, end = LINK_LEFT - 1.2, LINK_RIGHT + 1.2
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{end - start:.3f}u", "l": f"{height}u"})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(start, y - height / 2)))
-# The VSS shields of the MID lines stop short of the LAUNCH riser on the right.
-for name in ("VSS_V", "VSS_W"):
-    line(GLOBAL, left + 0.9, ARRAY_EDGE, LINES[name])
+# The VSS shields stop short of the LAUNCH riser on the right.
+for name in ("VSS_V", "VSS_W") + SHIELDS:
+    line(GLOBAL, left + 0.9, SLOW_END + 0.6 if name in SHIELDS else ARRAY_EDGE, LINES[name])
 GLOBAL.rect(NWELL, left, logic.pmos_bottom - 0.4, right, TAP_P + 0.3 + 0.4)
 GLOBAL.rect(NWELL, -0.7, FP_BOTTOM - 0.31, ARRAY_RIGHT + 0.7, WELL_TOP)
 GLOBAL.rect(PSD, -0.6, FP_BOTTOM - 0.3, ARRAY_RIGHT + 0.6, FINGER_TOP + 0.18)

@@ -358,10 +358,10 @@ VDD_X, EDGE_X = -0.15, -0.34
 ORDER = (None, "ref", "cmp", "gap", "gap", "cmp", "ref", None)
 OUTPUT = {(1, "ref"): "C1", (2, "ref"): "RING1", (1, "cmp"): "D1", (2, "cmp"): "D2",
           (1, "gap"): "GAP_SPARE", (2, "gap"): "C2"}
-SLOW_PITCH, SHIELD_SPACE = 1.2, 1.6
+SLOW_PITCH, SHIELD_SPACE = 1.2, 2.0
 # The gap SLOW line runs on past both ends of the others. That extra wire is the gap load's
 # share of the starved node, which the wire on all three lines would otherwise dilute.
-GAP_EXTENSION = 4.0
+GAP_EXTENSION = 3.7
 
 # heights from the logic row up
 TAP_P = logic.vdd + 0.75

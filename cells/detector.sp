@@ -3,7 +3,7 @@
 * reference line, closed as the ring
 xref LAUNCH REF_SLOW VREF_IN VDD VSS starved_cell
 xref1 REF_SLOW REF_MID VDD VSS first_inverter
-xref2 REF_MID C1 VDD VSS detector_inverter
+xref2 REF_MID C1 VDD VSS clock_inverter
 xref3 REF_MID RING1 VDD VSS detector_inverter
 xring1p RING2 RING1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ same load as a flop input
 xring1n RING2 RING1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same load as a flop input
@@ -24,7 +24,7 @@ xcmp3 CMP_MID D2 VDD VSS detector_inverter
 xgap LAUNCH GAP_SLOW VREF_IN VDD VSS starved_cell
 xgapload GAP_SLOW VSS VSS VSS sg13_lv_nmos w=0.28u l=0.13u $ drain only, 7 mV dead zone at tt
 xgap1 GAP_SLOW GAP_MID VDD VSS first_inverter
-xgap2 GAP_MID C2 VDD VSS detector_inverter
+xgap2 GAP_MID C2 VDD VSS clock_inverter
 xgap3 GAP_MID GAP_SPARE VDD VSS detector_inverter
 xsparep VDD GAP_SPARE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ same load as a flop input
 xsparen VSS GAP_SPARE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same load as a flop input
@@ -71,6 +71,11 @@ xpb OUT IN VDD VDD sg13_lv_pmos w=0.36u l=0.18u $ one of two fingers, strong, wi
 xna OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.96u $ one of two fingers, weak, raises the threshold
 xnb OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.96u $ one of two fingers, weak, raises the threshold
 .ends first_inverter
+
+.subckt clock_inverter IN OUT VDD VSS
+xp OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice minimum, a sharp clock edge
+xn OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ twice minimum, a sharp clock edge
+.ends clock_inverter
 
 .subckt detector_inverter IN OUT VDD VSS
 xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum, lowest energy

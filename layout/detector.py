@@ -20,6 +20,7 @@ LAUNCH_P, LAUNCH_N = (0.6, 0.13), (0.3, 0.13)
 DECAP = (0.3, 0.5)
 RHIGH = (0.5, 14.0)
 PMIN, NMIN = (0.3, 0.13), (0.15, 0.13)
+CLOCK_P, CLOCK_N = (0.6, 0.13), (0.3, 0.13)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -418,8 +419,10 @@ def column(x, role, finger_index):
     finger = Turned(STARVE, x + FINGER_X, FINGER_BOTTOM)
     pull = Device(GLOBAL, "nmos", PULL, axis - width("nmos", PULL) + 0.15, PULL_BOTTOM)
     load = Device(GLOBAL, "nmos", GAP_LOAD, axis - width("nmos", GAP_LOAD) + 0.15, LOAD_BOTTOM)
-    tn = Device(GLOBAL, "nmos", NMIN, x + 0.3, TAP_N)
-    tp = Device(GLOBAL, "pmos", PMIN, x + 0.3 + gate_offset("nmos", NMIN) - gate_offset("pmos", PMIN), TAP_P)
+    clock = OUTPUT.get((finger_index, role)) in ("C1", "C2")
+    tap_p, tap_n = (CLOCK_P, CLOCK_N) if clock else (PMIN, NMIN)
+    tn = Device(GLOBAL, "nmos", tap_n, x + 0.3, TAP_N)
+    tp = Device(GLOBAL, "pmos", tap_p, x + 0.3 + gate_offset("nmos", tap_n) - gate_offset("pmos", tap_p), TAP_P)
 
     # finger: source to the rail, gate contacted beside it under both control trunks
     GLOBAL.rect(METAL1, finger.x1, finger.upper[0], finger.x2, RAIL_A)

@@ -72,6 +72,9 @@ xna OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.96u $ one of two fingers, weak, raise
 xnb OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.96u $ one of two fingers, weak, raises the threshold
 .ends first_inverter
 
+* The flop's clock pin is about twice as sensitive to its load as the data pin,
+* so with the drawn C and D wiring equal a minimum clock tap moved the
+* extracted trip to +8.6 mV at ff_hot. A sharper clock edge holds it near VREF.
 .subckt clock_inverter IN OUT VDD VSS
 xp OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice minimum, a sharp clock edge
 xn OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ twice minimum, a sharp clock edge

@@ -45,7 +45,7 @@ Block diagram
        heavier starved node. Two true single-phase flops sample the
        comparison edge on the reference tap (C1) into Q1 and on the gap tap
        (C2) into Q2.
-     - drawn, 30.41 × 32.20 µm, extracted
+     - drawn, 30.41 × 30.36 µm, extracted
    * - divider
      - 144 rhigh units (200 kOhm at tt) with transmission-gate taps at 80, 90,
        103 and 120 units, selected by CODE1 and CODE0
@@ -351,7 +351,7 @@ Area is reported and binds nothing.
      - Area
      - Source
    * - detector
-     - 30.41 × 32.20 µm, 979 µm²
+     - 30.41 × 30.36 µm, 923 µm²
      - drawn by ``layout/detector.py``
    * - test_ctrl
      - 96.49 × 96.49 µm die, 1012 µm² of cells at 29 % of a 3456 µm² core

@@ -32,8 +32,11 @@ One flop samples the comparison edge on the first reference tap (C1), the other
 on the later tap (C2). The gap between C1 and C2 is a fixed fraction of the
 starved delay, so the dead zone follows I/gm of the starving device. The push
 trips at the code and the dead zone lies above it. The detector is drawn by
-`layout/detector.py` (30.41 by 32.20 µm, 979 µm²), and every bench of the
-regulator simulates its extracted netlist (capacitance only).
+`layout/detector.py` (30.41 by 30.36 µm, 923 µm²), and every bench of the
+regulator simulates its extracted netlist (capacitance only). Each starving
+PMOS and first inverter is drawn as two fingers, and the three lines share
+eight columns in the order dummy, reference, comparison, gap, gap,
+comparison, reference, dummy.
 
 ![detector layout](doc/detector_layout.png)
 

@@ -455,11 +455,30 @@ latency + turn-off delay)/C. Each percent of push current moves it by about
      - schematic
      - −22.1 / stopped / −23.2 / −21.1
      - stopped at 0.8 and 0.9 V, 0.6 and 0.7 V not run
+   * - 7.6 by 0.3 µm
+     - redrawn, extracted
+     - −29.1 / −25.7 / −26.9 / −27.6
+     - +11.0 / +12.6 / +16.7 / +22.3
+   * - 7.6 by 0.3 µm
+     - redrawn, slow inverters 0.3 µm long, extracted
+     - −26.7 / −24.8 / −25.4 / stopped
+     - not run / not run / not run / +19.9
 
 Each figure is the ``low_mv`` or ``high_mv`` of ``signoff sim
 signoff/regulator.toml regulation`` at that corner, with ``--schematic`` in the
-last two rows. The stopped runs are described below. With the 7.6 µm unit the
+schematic rows. The stopped runs are described below. With the 7.6 µm unit the
 tt cycle lies between 15.7 mV below and 13.3 mV above the code.
+
+The redrawn detector (commit 4b8e7ba) meets the target at ff_hot, where its
+trip sits near VREF, but its ring period at ss_cold is 9.61 ns against 8.71 ns
+for the first drawing, and the lowest output there lies 25.7 to 29.1 mV below
+the code. Slow inverters of 0.3 µm in place of 0.6 µm (a scratch copy, drawn
+and extracted) shortened the period to 8.98 ns and raised the lowest output by
+0.6 to 2.4 mV, for 1.1 µA more at tt (block bench, lengths changed in the
+extracted netlist), but the run at the 0.9 V code stopped
+with "timestep too small" on node pen3 at 0.47 µs. They were not kept. Each
+figure of the last two rows is from ``signoff sim signoff/regulator.toml
+regulation --corner ss_cold,ff_hot``.
 
 The model bench (``signoff sim signoff/regulator.toml model``) reads the ring
 period, latency and trips of each detector through the real divider and test
@@ -549,3 +568,44 @@ schematic's. A 2.8 µm aperture device on D1 and D2 in place of 1.6 µm brought
 it to +5.4 mV and the schematic to −4.3 mV (scratch runs), so the remaining
 shift needs less wire on the C nets, for example tap inverters beside the
 flops, rather than a larger data load alone.
+
+On the redrawn cell, with the coupling of the next section removed, the trip
+still read +3.9, +1.2 and +8.6 mV at tt, ss_cold and ff_hot (extracted). In the
+extracted netlist at ff_hot, leaving out the flops' inner wiring brought it to
++4.9 mV and leaving out the C and D wiring to +4.6 mV. Wider apertures of 2.2
+and 2.6 µm on D1 and D2 gave +6.1 and +5.1 mV at ff_hot for 1.1 to 1.9 µA more
+at ff_hot. Clock taps of twice minimum width gave +1.0 mV there and were kept,
+because a sharp clock edge leaves the clock pin's load little to act on. On the
+schematic they move the trip from −0.74, −0.96 and +1.51 mV to −1.45, −1.42
+and −0.86 mV at tt, ss_cold and ff_hot, and cost 0.8 µA at tt. The extracted
+trip is now −0.11, −0.26 and +1.05 mV (block bench blk_detector on commit
+4b8e7ba, extracted).
+
+Starved nodes coupled to the launch edge
+----------------------------------------
+
+The first drawing of the new sizes read an extracted trip of +7.4, +3.2 and
++13.1 mV at tt, ss_cold and ff_hot and a dead zone of 1.3 mV at tt, against
+the 3 mV of its row. Each starved node ramps at about 2 µA into 4 fF, so a rail
+to rail edge on a net beside it moves its timing by about 0.4 mV at VCMP for
+each 0.01 fF of coupling that the other lines do not see. LAUNCH coupled 158 aF
+to REF_SLOW, 89 aF to GAP_SLOW and 26 aF to CMP_SLOW where it reached the
+lowest SLOW line. With only those three capacitors left out of the extracted
+netlist, the trip fell from +6.6 to −0.3 mV at tt and from +11.8 to +2.7 mV at
+ff_hot. The SLOW lines also ran 0.43 µm apart and coupled 2.1 fF to each other.
+The gap line, which ramps just behind the other two, was pulled along by them,
+and this ate most of the dead zone.
+
+Each pull's gate is now contacted above the pull, on the LAUNCH line, so LAUNCH
+crosses the three live SLOW links alike (79, 78 and 82 aF). The SLOW lines run
+1.2 µm apart between two VSS shields 2.0 µm away. Shields between the lines
+themselves raised each line to 3.8 to 5.8 fF and were dropped.
+
+The device capacitance on a starved node is only about 1.1 fF, so the 2.9 fF of
+SLOW wire dilutes the gap load's share about fourfold. The gap line therefore
+runs 3.7 µm past each end of the other two, about 0.45 fF more of the same kind
+of wire, which keeps the dead zone a fixed fraction of the starved delay. The
+extracted dead zone is 6.60, 4.38 and 9.95 mV at tt, ss_cold and ff_hot
+(block bench blk_detector on commit 4b8e7ba, extracted). The SLOW wires carry
+2.90, 2.92 and 3.55 fF (reference, comparison, gap), MID 4.52, 4.54 and 4.16
+fF, C1, D1, C2 and D2 2.19, 2.10, 2.21 and 2.12 fF and LAUNCH 5.55 fF.

@@ -274,9 +274,11 @@ Crossings and layout
      - Each line has one single-finger starving PMOS, so A B A B
        interdigitation of fingers cannot be drawn without changing the
        devices.
-     - The three lines are placed side by side, one slice each, in one
-       orientation between dummy halves of a line, so each starving PMOS and
-       first inverter has the same neighbours.
+     - The reason given first, that a single-finger device cannot be
+       interdigitated, did not hold (row U1), and the side-by-side drawing
+       it kept was replaced. Each starving PMOS and first inverter is now two
+       fingers, drawn in eight columns in the order dummy, reference,
+       comparison, gap, gap, comparison, reference, dummy.
      - LVS of signoff/detector.toml; fault narrow_starving_pmos
 
 Model, test logic and flow
@@ -405,7 +407,12 @@ case below was run or measured as its text says.
      - The specification asks for the two lines interdigitated, and they are
        drawn side by side, one slice each. Row L2's reason does not hold,
        because two fingers of 0.3 µm are drawable.
-     - open
+     - Each starving PMOS and first inverter is two fingers. Eight identical
+       columns hold one finger of each device in the order dummy,
+       reference, comparison, gap, gap, comparison, reference, dummy, so
+       every matched finger has the same neighbours and the lines share a
+       common centroid (design notes, Starved nodes coupled to the launch
+       edge).
      - LVS; row offset_sigma_extracted; layout picture
    * - U2
      - high
@@ -438,7 +445,14 @@ case below was run or measured as its text says.
        +0.6, +3.4 and +5.0 mV at tt, ss_cold and ff_hot. VREF_IN runs on
        Metal2 across the row under all seven Metal3 risers (6.8 fF against
        3.3 fF on VCMP), and the C and D trunks differ in length.
-     - open
+     - VREF_IN and VCMP run as Metal2 trunks of one length over the
+       starving fingers, each to its own decoupling PMOS (7.75 and 5.81 fF
+       extracted, VREF_IN with four fingers' contacts and the link to its
+       resistor). The C and D trunks are of one length, and the SLOW lines
+       lie between VSS shields that keep LAUNCH and the trunks off them. Clock taps of twice minimum
+       width cancel the clock pin's larger load sensitivity. The extracted
+       trip is −0.11, −0.26 and +1.05 mV at tt, ss_cold and ff_hot, against
+       −1.45, −1.42 and −0.86 mV on the schematic.
      - own trip row on blk_detector
    * - U6
      - medium
@@ -486,7 +500,10 @@ case below was run or measured as its text says.
      - low
      - The VREF series rhigh reads 45.7 kΩ at tt, not the 38 kΩ of its
        comment.
-     - open
+     - It stays 14 µm and its comment gives its real value, 45.7 kΩ at tt.
+       Shorter resistors of 9 and 4 µm moved the schematic trip at ff_hot
+       from +1.51 to +1.72 and +2.55 mV with a 50 kΩ tap source (design
+       notes, Series resistor on VREF).
      - block bench blk_detector
    * - U13
      - low

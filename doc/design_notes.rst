@@ -327,8 +327,18 @@ more at tt and the starving PMOS slightly less (scratch copy of the cell with a
 
 The offsets are from ``signoff sim signoff/regulator.toml offset --schematic
 --samples 30`` at each corner and the rest from the block bench blk_detector
-with ``--schematic``. The extracted detector of the present sizes has not been
-simulated, because its layout is being redrawn.
+with ``--schematic``, before the clock taps were widened.
+
+With the clock taps of twice minimum width, the schematic gives 3.48, 2.53 and
+4.70 mV at tt, ss_cold and ff_hot, and the extracted detector 3.79, 2.53 and
+5.74 mV (``signoff sim signoff/detector.toml offset --samples 30`` with and
+without ``--schematic``, the extracted figures from ``make offset-corners`` on
+commit 4b8e7ba). The extracted netlist numbers its devices differently, so its
+samples are another draw, and a 30-sample sigma has a standard error of about
+13 %. First-inverter PMOS fingers of 0.5 µm in place of 0.36 µm gave 4.42 mV
+at ff_hot and 3.40 mV at tt on the schematic (same seeds). That gain is about
+half of what the 5 mV target needs at ff_hot, for more gate on each starved
+node, so it was not drawn.
 
 Series resistor on VREF
 -----------------------

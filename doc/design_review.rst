@@ -419,7 +419,12 @@ case below was run or measured as its text says.
      - A redraw renumbers the devices, so its 30 fixed-seed samples are a new
        draw. With a true sigma near 4.48 mV (300 extracted samples), a
        30-sample sigma reads above 5 mV about one time in six.
-     - open
+     - The starving PMOS fingers are 0.46 by 2.8 µm and the first inverters
+       were resized against the kit's width error, before the redraw. The
+       extracted sigma at tt is 3.79 mV from 30 fixed-seed samples of the
+       new draw (3.48 mV on the schematic). The detector now draws 35.9 µA
+       at tt on its block bench (34.1 µA before), and the ring period is
+       4.03 ns (3.46 ns before), both extracted.
      - row offset_sigma_extracted
    * - U3
      - high
@@ -519,5 +524,10 @@ case below was run or measured as its text says.
        offset bench's settling window lengthened to 60 ns, gave a sigma of
        6.5 mV and a mean of +5.8 mV at VCMP (−10.3 to +18.7 mV), 35 mV at
        the 0.9 V output at 3 sigma.
-     - open
+     - The first inverters' threshold was moved up the starved ramp and
+       the clock taps widened. The extracted sigma is 3.79, 2.53 and 5.74
+       mV at tt, ss_cold and ff_hot (30 samples each, ``make
+       offset-corners``), against 3.48, 2.53 and 4.70 mV on the schematic.
+       The 5 mV target at ff_hot is missed and stands in the pending list
+       with its attempts.
      - recorded run of a make target; row offset_sigma_extracted at tt

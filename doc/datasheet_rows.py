@@ -19,6 +19,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed test register",
     "offset": "extracted detector alone",
+    "blk_detector": "extracted detector alone",
     "blk_divider": "divider schematic",
     "blk_testmux": "test mux schematic",
 }

@@ -619,3 +619,17 @@ extracted dead zone is 6.60, 4.38 and 9.95 mV at tt, ss_cold and ff_hot
 (block bench blk_detector on commit 4b8e7ba, extracted). The SLOW wires carry
 2.90, 2.92 and 3.55 fF (reference, comparison, gap), MID 4.52, 4.54 and 4.16
 fF, C1, D1, C2 and D2 2.19, 2.10, 2.21 and 2.12 fF and LAUNCH 5.55 fF.
+
+Dead-zone readout missed the push trip at ff_hot
+------------------------------------------------
+
+With the redrawn detector the dead-zone bench at ff_hot stopped with "Q1 not
+read before the second load". Its first ramp began 3.5 mV below VREF, which
+had cleared the push trip while the trip at ff_hot lay above VREF. With the
+test mode set, the push trip at ff_hot now lies 4.2 mV below VREF at VCMP
+(VCMP probed at the Q1 edge), so Q1 was low as soon as TEST_IN was latched
+(the CI run of commit c7e783b). The first ramp now begins 7.5 mV below
+VREF at the same 0.4 mV per TCK period and runs 80 ns longer, and the second
+load follows 80 ns later. The bench then reads a dead zone of 7.21, 5.20 and
+10.37 mV at tt, ss_cold and ff_hot, within 0.06 to 0.82 mV of the direct
+probe (``signoff sim signoff/regulator.toml deadzone``).

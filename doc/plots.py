@@ -110,12 +110,12 @@ def plot_deadzone(runs, target):
         ramp.plot(time_ns, (wave["v(atest)"] - 0.5) * 1e3, color=colour, lw=0.9,
                   label=label_of(key))
         readout.plot(time_ns, wave["v(tdo)"], color=colour, lw=0.9)
-    ramp.set_ylim(-6, 26)
+    ramp.set_ylim(-9, 26)
     ramp.set_ylabel("ATEST less 0.5 V (mV)")
     ramp.legend(fontsize=6)
     readout.set_ylabel("TDO (V)")
     readout.set_xlim(80, None)
-    readout.set_xlabel("time (ns), Q1 read until 310 ns, then Q2 with READ_SEL set")
+    readout.set_xlabel("time (ns), Q1 read until 390 ns, then Q2 with READ_SEL set")
     for axes in (ramp, readout):
         axes.grid(alpha=0.3)
     figure.tight_layout()

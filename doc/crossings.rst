@@ -141,21 +141,21 @@ regulation --corner ss_low_hot --at code=9``, extracted detector).
 Other blocks
 ------------
 
-The detector is simulated as its extracted layout in these runs. It meets its
-budgets at every crossing, and its dead zone lies between 4.90 mV
-(ss_low_hot) and 9.25 mV (ff_high_cold). At the CI corners its ring period
-is 8.69 ns at ss_cold, past the 8 ns budget, which stands in the pending
-list, and its trip point at ff_hot is +4.99 mV, at the edge of the ±5 mV
-budget, against +0.62 mV on the schematic (``blk_detector`` with
-``--schematic``). The divider, test mux, pull and
-decap meet their budgets at every crossing. The decap follows the cap corner
-alone (905 pF at bcs, 1106 pF at wcs). The start-up peak at ff_high_cold with
-the 0.9 V code and no load is 0.910 V.
+The detector is simulated as its extracted layout in these runs. Its trip
+point lies between −0.29 mV (ss_low_hot) and +1.05 mV (ff_hot) and its dead
+zone between 4.38 mV (ss_cold) and 9.95 mV (ff_hot), within their budgets at
+every crossing. Its ring period is 9.61 ns at ss_cold and 8.97 ns at
+ss_low_hot, past the 8 ns budget, which stands in the pending list. The
+schematic gives a trip of −1.42 to −0.86 mV at the CI corners (``blk_detector``
+with ``--schematic``). The divider, test mux, pull and decap meet their
+budgets at every crossing. The decap follows the cap corner alone (905 pF at
+bcs, 1106 pF at wcs). The start-up peak at ff_high_cold with the 0.9 V code
+and no load is 0.923 V.
 
 Last run
 --------
 
-Commit 1a63c01, run on 2026-12-24 04:54 UTC by ``make crossings``.
+Commit 369c00b, run on 2026-12-24 09:54 UTC by ``make crossings``.
 It ran these two commands, which ended with exit status 1 and 0.
 
 ::
@@ -170,6 +170,14 @@ Rows, blocks
    :header-rows: 1
 
    row,where,value,unit,netlist
+   detector_trip,ss_low_hot,-0.2873,mV,configured
+   detector_trip,ff_high_cold,0.9033,mV,configured
+   detector_trip,ff_low_hot,0.4158,mV,configured
+   detector_trip,tt_passives_bcs,0.1264,mV,configured
+   detector_trip,tt_passives_wcs,-0.0945,mV,configured
+   detector_trip,tt,-0.1088,mV,configured
+   detector_trip,ss_cold,-0.2552,mV,configured
+   detector_trip,ff_hot,1.0497,mV,configured
    divider_ratio6,ss_low_hot,-0.000317402,%,schematic
    divider_ratio6,ff_high_cold,-0.000316249,%,schematic
    divider_ratio6,ff_low_hot,-0.000191841,%,schematic
@@ -218,30 +226,30 @@ Rows, blocks
    tap_out_settle,tt,2.279,us,schematic
    tap_out_settle,ss_cold,5.14718,us,schematic
    tap_out_settle,ff_hot,2.08958,us,schematic
-   crossing_period,ss_low_hot,7.67782,ns,configured
-   crossing_period,ff_high_cold,1.99815,ns,configured
-   crossing_period,ff_low_hot,4.06997,ns,configured
-   crossing_period,tt_passives_bcs,3.46285,ns,configured
-   crossing_period,tt_passives_wcs,3.46043,ns,configured
-   crossing_period,tt,3.46061,ns,configured
-   crossing_period,ss_cold,8.68584,ns,configured
-   crossing_period,ff_hot,2.27881,ns,configured
-   crossing_deadzone,ss_low_hot,4.9025,mV,configured
-   crossing_deadzone,ff_high_cold,9.2527,mV,configured
-   crossing_deadzone,ff_low_hot,5.8009,mV,configured
-   crossing_deadzone,tt_passives_bcs,6.7197,mV,configured
-   crossing_deadzone,tt_passives_wcs,6.501,mV,configured
-   crossing_deadzone,tt,6.6091,mV,configured
-   crossing_deadzone,ss_cold,3.9582,mV,configured
-   crossing_deadzone,ff_hot,10.0836,mV,configured
-   crossing_trip,ss_low_hot,0.123,mV,configured
-   crossing_trip,ff_high_cold,3.0782,mV,configured
-   crossing_trip,ff_low_hot,1.4788,mV,configured
-   crossing_trip,tt_passives_bcs,0.773,mV,configured
-   crossing_trip,tt_passives_wcs,0.6548,mV,configured
-   crossing_trip,tt,0.66,mV,configured
-   crossing_trip,ss_cold,-0.3427,mV,configured
-   crossing_trip,ff_hot,4.9906,mV,configured
+   crossing_period,ss_low_hot,8.969,ns,configured
+   crossing_period,ff_high_cold,2.34548,ns,configured
+   crossing_period,ff_low_hot,4.95193,ns,configured
+   crossing_period,tt_passives_bcs,4.0304,ns,configured
+   crossing_period,tt_passives_wcs,4.02738,ns,configured
+   crossing_period,tt,4.02825,ns,configured
+   crossing_period,ss_cold,9.609,ns,configured
+   crossing_period,ff_hot,2.78189,ns,configured
+   crossing_deadzone,ss_low_hot,5.197,mV,configured
+   crossing_deadzone,ff_high_cold,8.9503,mV,configured
+   crossing_deadzone,ff_low_hot,6.3097,mV,configured
+   crossing_deadzone,tt_passives_bcs,6.7239,mV,configured
+   crossing_deadzone,tt_passives_wcs,6.4769,mV,configured
+   crossing_deadzone,tt,6.6027,mV,configured
+   crossing_deadzone,ss_cold,4.3828,mV,configured
+   crossing_deadzone,ff_hot,9.9497,mV,configured
+   crossing_trip,ss_low_hot,-0.2873,mV,configured
+   crossing_trip,ff_high_cold,0.9033,mV,configured
+   crossing_trip,ff_low_hot,0.4158,mV,configured
+   crossing_trip,tt_passives_bcs,0.1264,mV,configured
+   crossing_trip,tt_passives_wcs,-0.0945,mV,configured
+   crossing_trip,tt,-0.1088,mV,configured
+   crossing_trip,ss_cold,-0.2552,mV,configured
+   crossing_trip,ff_hot,1.0497,mV,configured
    crossing_push,ss_low_hot,2.618,mA,schematic
    crossing_push,ff_high_cold,9.32521,mA,schematic
    crossing_push,ff_low_hot,3.27088,mA,schematic
@@ -367,15 +375,16 @@ Rows, blocks
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
+   | Trip point at VCMP against VREF, detector alone, slow ramp through 50 kOhm | at least -5, at most 5 | 1.0497 | mV | ff_hot | -0.2873 | 1.0497 | met |
    | Tap ratio error at the 0.6 V code, divider alone | at least -0.5, at most 0.5 | -0.0005908 | % | ss_cold | -0.0005908 | -8.8629e-05 | met on the schematic |
    | Tap ratio error at the 0.7 V code, divider alone | at least -0.5, at most 0.5 | 0.13869 | % | ff_hot | 0.13794 | 0.13869 | met on the schematic |
    | Tap ratio error at the 0.8 V code, divider alone | at least -0.5, at most 0.5 | -0.0011896 | % | ss_cold | -0.0011896 | -0.0003003 | met on the schematic |
    | Tap ratio error at the 0.9 V code, divider alone | at least -0.5, at most 0.5 | -0.0013578 | % | ss_cold | -0.0013578 | -0.00040026 | met on the schematic |
    | ATEST less VTAP under TAP_OUT, 10 pF on ATEST, tester released | at least -250, at most 250 | 1.4959 | uV | ff_hot | -0.20497 | 1.4959 | met on the schematic |
    | ATEST within 1 mV of VTAP after TAP_OUT is set, 10 pF on ATEST | at most 10 | 5.1472 | us | ss_cold | 2.0896 | 5.1472 | met on the schematic |
-   | Ring period | at least 1, at most 8 | 8.6858 | ns | ss_cold | 1.9982 | 8.6858 | missed |
-   | Dead zone at the divided node, detector alone | at least 3, at most 20 | 3.9582 | mV | ss_cold | 3.9582 | 10.084 | met |
-   | Trip point less VREF, detector alone | at least -5, at most 5 | 4.9906 | mV | ff_hot | -0.3427 | 4.9906 | met |
+   | Ring period | at least 1, at most 8 | 9.609 | ns | ss_cold | 2.3455 | 9.609 | missed |
+   | Dead zone at the divided node, detector alone | at least 3, at most 20 | 4.3828 | mV | ss_cold | 4.3828 | 9.9497 | met |
+   | Trip point less VREF, detector alone | at least -5, at most 5 | 1.0497 | mV | ff_hot | -0.2873 | 1.0497 | met |
    | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.618 | mA | ss_low_hot | 2.618 | 9.3252 | met on the schematic |
    | Pull current at the 0.6 V code | at least 0.3, at most 4 | 0.38093 | mA | ss_low_hot | 0.38093 | 0.95352 | met on the schematic |
    | Pull current at the 0.7 V code | at least 0.3, at most 4 | 0.39315 | mA | ss_low_hot | 0.39315 | 1.0052 | met on the schematic |
@@ -397,6 +406,14 @@ Figures, blocks
 
 ::
 
+   blk_detector ss_low_hot: first=4.1052e-08, last=1.3074e-07, supply=-1.3705e-05, q1_fall=1.2005e-06, q2_fall=1.372e-06, vcmp_q1=0.49971, vcmp_q2=0.50491, period_ns=8.969, trip_mv=-0.2873, deadzone_mv=5.197, idet_ua=13.705, energy_fj=132.75
+   blk_detector ff_high_cold: first=1.3739e-08, last=3.7194e-08, supply=-7.6355e-05, q1_fall=1.2398e-06, q2_fall=1.5352e-06, vcmp_q1=0.5009, vcmp_q2=0.50985, period_ns=2.3455, trip_mv=0.9033, deadzone_mv=8.9503, idet_ua=76.355, energy_fj=236.4
+   blk_detector ff_low_hot: first=2.4003e-08, last=7.3522e-08, supply=-3.4632e-05, q1_fall=1.2237e-06, q2_fall=1.4319e-06, vcmp_q1=0.50042, vcmp_q2=0.50673, period_ns=4.9519, trip_mv=0.4158, deadzone_mv=6.3097, idet_ua=34.632, energy_fj=185.22
+   blk_detector tt_passives_bcs: first=2.0464e-08, last=6.0768e-08, supply=-3.5968e-05, q1_fall=1.2142e-06, q2_fall=1.4361e-06, vcmp_q1=0.50013, vcmp_q2=0.50685, period_ns=4.0304, trip_mv=0.1264, deadzone_mv=6.7239, idet_ua=35.968, energy_fj=173.96
+   blk_detector tt_passives_wcs: first=2.201e-08, last=6.2284e-08, supply=-3.5974e-05, q1_fall=1.2069e-06, q2_fall=1.4206e-06, vcmp_q1=0.49991, vcmp_q2=0.50638, period_ns=4.0274, trip_mv=-0.0945, deadzone_mv=6.4769, idet_ua=35.974, energy_fj=173.86
+   blk_detector tt: first=2.1249e-08, last=6.1532e-08, supply=-3.5934e-05, q1_fall=1.2064e-06, q2_fall=1.4243e-06, vcmp_q1=0.49989, vcmp_q2=0.50649, period_ns=4.0282, trip_mv=-0.1088, deadzone_mv=6.6027, idet_ua=35.934, energy_fj=173.7
+   blk_detector ss_cold: first=4.502e-08, last=1.4111e-07, supply=-1.1265e-05, q1_fall=1.2016e-06, q2_fall=1.3462e-06, vcmp_q1=0.49974, vcmp_q2=0.50413, period_ns=9.609, trip_mv=-0.2552, deadzone_mv=4.3828, idet_ua=11.265, energy_fj=116.91
+   blk_detector ff_hot: first=1.4935e-08, last=4.2754e-08, supply=-7.2965e-05, q1_fall=1.2446e-06, q2_fall=1.573e-06, vcmp_q1=0.50105, vcmp_q2=0.511, period_ns=2.7819, trip_mv=1.0497, deadzone_mv=9.9497, idet_ua=72.965, energy_fj=267.94
    blk_divider ss_low_hot: tap6_mv=500, ratio_err6_pct=-0.0003174, out_err6_mv=0.0019044, start=0.5..0.50069, final=0.50558..0.50835, crossing=5.5108e-09..5.6215e-09, settle6_ns=0.57149, tap7_mv=500.69, ratio_err7_pct=0.13833, out_err7_mv=-0.96695, settle7_ns=0.51576, tap8_mv=500, ratio_err8_pct=-0.0007464, out_err8_mv=0.0059713, settle8_ns=0.46084, tap9_mv=500, ratio_err9_pct=-0.00089195, out_err9_mv=0.0080277, idiv_ua=4.2239, settle9_ns=0.49376, ron_tap_kohm=15.307
    blk_divider ff_high_cold: tap6_mv=500, ratio_err6_pct=-0.00031625, out_err6_mv=0.0018975, start=0.5..0.50069, final=0.50556..0.50833, crossing=5.1013e-09..5.1075e-09, settle6_ns=0.057463, tap7_mv=500.69, ratio_err7_pct=0.13836, out_err7_mv=-0.9672, settle7_ns=0.054816, tap8_mv=500, ratio_err8_pct=-0.00067545, out_err8_mv=0.0054036, settle8_ns=0.051308, tap9_mv=500, ratio_err9_pct=-0.00078847, out_err9_mv=0.0070963, idiv_ua=5.4399, settle9_ns=0.05217, ron_tap_kohm=1.6045
    blk_divider ff_low_hot: tap6_mv=500, ratio_err6_pct=-0.00019184, out_err6_mv=0.0011511, start=0.5..0.50069, final=0.50555..0.50833, crossing=5.1588e-09..5.1772e-09, settle6_ns=0.12723, tap7_mv=500.69, ratio_err7_pct=0.13854, out_err7_mv=-0.96846, settle7_ns=0.11867, tap8_mv=500, ratio_err8_pct=-0.00046966, out_err8_mv=0.0037573, settle8_ns=0.10877, tap9_mv=500, ratio_err9_pct=-0.00057163, out_err9_mv=0.0051447, idiv_ua=6.6227, settle9_ns=0.11353, ron_tap_kohm=4.1633
@@ -413,14 +430,6 @@ Figures, blocks
    blk_testmux tt: vcmp_atest_low_uv=-0.48782, vcmp_atest_high_uv=1.3063, vcmp_normal_err_uv=1.3063, ron_normal_kohm=3.7488, vcmp_test_err_uv=-0.00063483, tap_out_ignored_uv=-0.0060701, tap_out_err_uv=-0.084454, test_on=2.0651e-08, test_off=6.2762e-08, test_on_ns=0.60133, test_off_ns=2.7119, tap_settle=2.3891e-06, tap_out_settle_us=2.279
    blk_testmux ss_cold: vcmp_atest_low_uv=-0.074609, vcmp_atest_high_uv=-0.059629, vcmp_normal_err_uv=-0.074609, ron_normal_kohm=32.125, vcmp_test_err_uv=-0.0034713, tap_out_ignored_uv=-0.021793, tap_out_err_uv=-0.20497, test_on=2.4155e-08, test_off=6.427e-08, test_on_ns=4.1049, test_off_ns=4.2203, tap_settle=5.2572e-06, tap_out_settle_us=5.1472
    blk_testmux ff_hot: vcmp_atest_low_uv=-37.915, vcmp_atest_high_uv=145.86, vcmp_normal_err_uv=145.86, ron_normal_kohm=1.5778, vcmp_test_err_uv=0.061144, tap_out_ignored_uv=0.45481, tap_out_err_uv=1.4959, test_on=2.01e-08, test_off=6.2274e-08, test_on_ns=0.04993, test_off_ns=2.2239, tap_settle=2.1996e-06, tap_out_settle_us=2.0896
-   blk_detector ss_low_hot: first=3.3218e-08, last=1.1e-07, supply=-1.3518e-05, q1_fall=1.2141e-06, q2_fall=1.3758e-06, vcmp_q1=0.50012, vcmp_q2=0.50503, period_ns=7.6778, trip_mv=0.123, deadzone_mv=4.9025, idet_ua=13.518, energy_fj=112.09
-   blk_detector ff_high_cold: first=1.0348e-08, last=3.033e-08, supply=-7.0022e-05, q1_fall=1.3116e-06, q2_fall=1.6169e-06, vcmp_q1=0.50308, vcmp_q2=0.51233, period_ns=1.9982, trip_mv=3.0782, deadzone_mv=9.2527, idet_ua=70.022, energy_fj=184.69
-   blk_detector ff_low_hot: first=1.8451e-08, last=5.915e-08, supply=-3.0298e-05, q1_fall=1.2588e-06, q2_fall=1.4502e-06, vcmp_q1=0.50148, vcmp_q2=0.50728, period_ns=4.07, trip_mv=1.4788, deadzone_mv=5.8009, idet_ua=30.298, energy_fj=133.18
-   blk_detector tt_passives_bcs: first=1.6202e-08, last=5.083e-08, supply=-3.3918e-05, q1_fall=1.2355e-06, q2_fall=1.4573e-06, vcmp_q1=0.50077, vcmp_q2=0.50749, period_ns=3.4628, trip_mv=0.773, deadzone_mv=6.7197, idet_ua=33.918, energy_fj=140.94
-   blk_detector tt_passives_wcs: first=1.6849e-08, last=5.1453e-08, supply=-3.4045e-05, q1_fall=1.2316e-06, q2_fall=1.4461e-06, vcmp_q1=0.50065, vcmp_q2=0.50716, period_ns=3.4604, trip_mv=0.6548, deadzone_mv=6.501, idet_ua=34.045, energy_fj=141.37
-   blk_detector tt: first=1.6527e-08, last=5.1133e-08, supply=-3.4054e-05, q1_fall=1.2318e-06, q2_fall=1.4499e-06, vcmp_q1=0.50066, vcmp_q2=0.50727, period_ns=3.4606, trip_mv=0.66, deadzone_mv=6.6091, idet_ua=34.054, energy_fj=141.42
-   blk_detector ss_cold: first=3.8e-08, last=1.2486e-07, supply=-1.1071e-05, q1_fall=1.1987e-06, q2_fall=1.3293e-06, vcmp_q1=0.49966, vcmp_q2=0.50362, period_ns=8.6858, trip_mv=-0.3427, deadzone_mv=3.9582, idet_ua=11.072, energy_fj=103.86
-   blk_detector ff_hot: first=1.1096e-08, last=3.3885e-08, supply=-6.641e-05, q1_fall=1.3747e-06, q2_fall=1.7074e-06, vcmp_q1=0.50499, vcmp_q2=0.51507, period_ns=2.2788, trip_mv=4.9906, deadzone_mv=10.084, idet_ua=66.41, energy_fj=199.76
    blk_push ss_low_hot: pen6=8, ipush6_ma=2.6792, pen7=9, ipush7_ma=2.7489, pen8=10, ipush8_ma=2.5781, pen9=14, ipush9_ma=2.618, ileak_ua=0.0028006, idrv_ua=0.00076815, iopen_ua=0.0028006, iforce_ma=2.805, istart=0.005752, istart_ma=5.752, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2005e-06..1.2006e-06, gate_rise=1.2505e-06..1.2507e-06, tprop_on_ns=0.468, tprop_off_ns=0.545, q1_charge=3.5653e-15, supply_charge=-1.4033e-10, output_charge=1.3993e-10, cq1_ff=3.3012, qdrv_pc=0.4062
    blk_push ff_high_cold: pen6=8, ipush6_ma=6.8833, pen7=9, ipush7_ma=7.3449, pen8=10, ipush8_ma=7.5318, pen9=14, ipush9_ma=9.3252, ileak_ua=0.00073357, idrv_ua=0.0033476, iopen_ua=0.00073357, iforce_ma=9.9913, istart=0.014402, istart_ma=14.402, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2003e-06..1.2003e-06, gate_rise=1.2503e-06..1.2503e-06, tprop_on_ns=0.211, tprop_off_ns=0.234, q1_charge=4.9465e-15, supply_charge=-4.9949e-10, output_charge=4.9895e-10, cq1_ff=3.7473, qdrv_pc=0.5455
    blk_push ff_low_hot: pen6=8, ipush6_ma=3.5487, pen7=9, ipush7_ma=3.5761, pen8=10, ipush8_ma=3.2849, pen9=14, ipush9_ma=3.2709, ileak_ua=0.041842, idrv_ua=0.038423, iopen_ua=0.041842, iforce_ma=3.5045, istart=0.0078715, istart_ma=7.8715, q1_rise=1.2001e-06, q1_fall=1.2501e-06, gate_fall=1.2004e-06..1.2004e-06, gate_rise=1.2504e-06..1.2504e-06, tprop_on_ns=0.314, tprop_off_ns=0.348, q1_charge=3.8663e-15, supply_charge=-1.754e-10, output_charge=1.7494e-10, cq1_ff=3.5799, qdrv_pc=0.4603
@@ -445,15 +454,16 @@ Figures, blocks
    blk_decap tt: v1=0.018848, v2=0.078521, cdecap_pf=1005.5
    blk_decap ss_cold: v1=0.017139, v2=0.071398, cdecap_pf=1105.8
    blk_decap ff_hot: v1=0.020935, v2=0.087213, cdecap_pf=905.28
+   row detector_trip, met: 1.0497 mV (at least -5, at most 5) at ff_hot; 8 values from -0.2873 to 1.0497
    row divider_ratio6, met on the schematic: -0.000590803 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0005908 to -8.8629e-05
    row divider_ratio7, met on the schematic: 0.138693 % (at least -0.5, at most 0.5) at ff_hot; 8 values from 0.13794 to 0.13869
    row divider_ratio8, met on the schematic: -0.00118957 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0011896 to -0.0003003
    row divider_ratio9, met on the schematic: -0.00135782 % (at least -0.5, at most 0.5) at ss_cold; 8 values from -0.0013578 to -0.00040026
    row tap_out_error, met on the schematic: 1.49589 uV (at least -250, at most 250) at ff_hot; 8 values from -0.20497 to 1.4959
    row tap_out_settle, met on the schematic: 5.14718 us (at most 10) at ss_cold; 8 values from 2.0896 to 5.1472
-   row crossing_period, missed: 8.68584 ns (at least 1, at most 8) at ss_cold; 8 values from 1.9982 to 8.6858, 1 outside
-   row crossing_deadzone, met: 3.9582 mV (at least 3, at most 20) at ss_cold; 8 values from 3.9582 to 10.084
-   row crossing_trip, met: 4.9906 mV (at least -5, at most 5) at ff_hot; 8 values from -0.3427 to 4.9906
+   row crossing_period, missed: 9.609 ns (at least 1, at most 8) at ss_cold; 8 values from 2.3455 to 9.609, 2 outside
+   row crossing_deadzone, met: 4.3828 mV (at least 3, at most 20) at ss_cold; 8 values from 4.3828 to 9.9497
+   row crossing_trip, met: 1.0497 mV (at least -5, at most 5) at ff_hot; 8 values from -0.2873 to 1.0497
    row crossing_push, met on the schematic: 2.618 mA (at least 2.6) at ss_low_hot; 8 values from 2.618 to 9.3252
    row crossing_pull6, met on the schematic: 0.380925 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.38093 to 0.95352
    row crossing_pull7, met on the schematic: 0.393145 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.39315 to 1.0052
@@ -478,31 +488,29 @@ Rows, startup
    :header-rows: 1
 
    row,where,value,unit,netlist
-   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9102032,V,schematic
-   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.910203,V,schematic
+   startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.922995,V,schematic
    startup_settle,ff_high_cold code=9.0 load_ma=0.0,0.0,ns,schematic
    startup_oscillator,ff_high_cold code=9.0 load_ma=0.0,1.0,,schematic
-   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.9102032,V,schematic
-   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.910203,V,schematic
+   crossing_startup_peak,ff_high_cold code=9.0 load_ma=0.0,0.922995,V,schematic
 
 ::
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Highest output during start-up | at most 1 | 0.9102 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9102 | 0.9102 | met on the schematic |
+   | Highest output during start-up | at most 1 | 0.923 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.923 | 0.923 | met on the schematic |
    | From the supply crossing 1.08 V until the output stays within 30 mV of its code | at most 1000 | 0 | ns | ff_high_cold code=9.0 load_ma=0.0 | 0 | 0 | met on the schematic |
    | Ring oscillator running after start-up (1 when it completes two periods in the last 100 ns) | at least 1 | 1 |  | ff_high_cold code=9.0 load_ma=0.0 | 1 | 1 | met on the schematic |
-   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.9102 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.9102 | 0.9102 | met on the schematic |
+   | Highest output during start-up, 0.9 V code, no load | at most 0.97 | 0.923 | V | ff_high_cold code=9.0 load_ma=0.0 | 0.923 | 0.923 | met on the schematic |
 
 Figures, startup
 ~~~~~~~~~~~~~~~~~~~
 
 ::
 
-   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.9102..0.9102, supply_ok=8.1818e-07, ring_edges=1.9045e-06, settle_ns=0, osc_running=1
-   row startup_peak, met on the schematic: 0.9102032 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9102 to 0.9102
+   startup ff_high_cold code=9.0 load_ma=0.0: peak_v=0.923, supply_ok=8.1818e-07, ring_edges=1.9062e-06, settle_ns=0, osc_running=1
+   row startup_peak, met on the schematic: 0.922995 V (at most 1) at ff_high_cold code=9.0 load_ma=0.0
    row startup_settle, met on the schematic: 0 ns (at most 1000) at ff_high_cold code=9.0 load_ma=0.0
    row startup_oscillator, met on the schematic: 1 (at least 1) at ff_high_cold code=9.0 load_ma=0.0
-   row crossing_startup_peak, met on the schematic: 0.9102032 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0; 2 values from 0.9102 to 0.9102
+   row crossing_startup_peak, met on the schematic: 0.922995 V (at most 0.97) at ff_high_cold code=9.0 load_ma=0.0
    Not a sign-off. Schematic of divider, testmux, push, pull, decap; runs in build/crossings/startup/spec
 

@@ -235,7 +235,11 @@ Electrical characteristics
 
 Every row of the specification and every own row of the project is listed
 below with its limit, its figure at each CI corner and its source. The
-figures come from `.ci/run` on a clean clone of commit 02f2679, run with an empty HOME and nothing beside the clone. It ended SIGNOFF PASS for the detector and for the regulator, with every planted fault caught, in 25 min 42 s of wall time on 8 cores. A row with several points lists its figures in the
+figures come from `.ci/run` on a clean clone of commit 369c00b, run with an
+empty HOME and nothing beside the clone. It ended SIGNOFF PASS for the
+detector and SIGNOFF OPEN for the regulator, whose model ripple row at tt and
+the 0.9 V code is missed and listed, with every planted fault caught, in 24
+min 13 s of wall time on 8 cores. A row with several points lists its figures in the
 order of its points, and a stretch row binds nothing. The loop figures come
 from the regulator's schematic with the extracted detector, the offset from
 the extracted detector alone, the model rows from the Python model, the
@@ -247,28 +251,30 @@ register.
 Typical behaviour
 ~~~~~~~~~~~~~~~~~
 
-The ring oscillator runs at 3.44 ns at tt, 8.65 ns at ss_cold and 2.27 ns at
+The ring oscillator runs at 4.02 ns at tt, 9.61 ns at ss_cold and 2.78 ns at
 ff_hot (regulation bench, every code). Under 2 mA the output swings in a limit
-cycle between 11.0 and 15.9 mV below the code and 9.7 to 10.9 mV above it at
-tt. The lowest point is 28.6 mV below the code at ss_cold and the highest
-28.1 mV above the 0.9 V code at ff_hot, so both extremes stay inside 30 mV
-with less than 2 mV to spare.
+cycle between 14.1 and 20.4 mV below the code and 13.7 to 16.3 mV above it at
+tt. The lowest point is 29.1 mV below the 0.6 V code at ss_cold and the
+highest 22.3 mV above the 0.9 V code at ff_hot, so both extremes stay inside
+30 mV, the lowest with less than 1 mV to spare.
 
-Without load the push acts in bursts of about 0.4 µs, one burst every
-2.43 µs at tt, and the supply current averaged over one such cycle is
-43.3 µA (quiescent bench). The detector alone draws 34.1 µA with VCMP at VREF
-on its block bench (extracted, ``signoff sim`` of blk_detector on commit
-ccebf78), and the divider about 4.5 µA (0.9 V over its 200 kOhm).
+Without load the push acts in bursts, one every 1.84 µs at tt, and the supply
+current averaged over one such cycle is 41.2 µA (quiescent bench). The
+detector alone draws 35.9 µA with VCMP at VREF on its block bench (extracted,
+``signoff sim`` of blk_detector on commit 4b8e7ba), and the divider about
+4.5 µA (0.9 V over its 200 kOhm).
 
-The dead zone at the divided node is 6.8, 3.6 and 9.6 mV at tt, ss_cold and
+The dead zone at the divided node is 7.2, 5.2 and 10.4 mV at tt, ss_cold and
 ff_hot through the test mode. At the output of the 0.9 V code these are
-12.2, 6.5 and 17.3 mV.
+13.0, 9.4 and 18.7 mV.
 
 Open items
 ~~~~~~~~~~
 
-Every binding row is met. Design targets that are not binding stay open, with
-their best figures, in the project's pending list:
+One binding row is missed: the model's ripple at tt and the 0.9 V code
+disagrees with the transistors by 26.5 % against 20 %. Design targets that
+are not binding stay open, with their best figures, in the project's pending
+list:
 
 .. list-table::
    :header-rows: 1
@@ -276,18 +282,25 @@ their best figures, in the project's pending list:
    * - Item
      - Best figure
      - Target
+   * - model ripple against transistors, 0.9 V code (binding row)
+     - +26.5 % at tt (+2.1 % at the 0.6 V code)
+     - ±20 %
    * - quiescent current, stretch row
-     - 43.3 µA at tt
-     - 25 µA; the detector alone draws 34.1 µA
-   * - offset sigma, design target
-     - 4.74 mV extracted from 30 samples, 4.48 mV from 300
-     - 4.1 mV; the row's 5 mV limit is met
+     - 41.2 µA at tt
+     - 25 µA; the detector alone draws 35.9 µA
+   * - offset sigma at every corner, design target
+     - 3.79, 2.53 and 5.74 mV extracted at tt, ss_cold and ff_hot (30
+       samples each)
+     - 4.1 mV at tt (met) and 5 mV at every corner
    * - ring period at ss_cold, design budget
-     - 8.65 ns extracted
+     - 9.61 ns extracted
      - 8 ns; every loop row at ss_cold is met with it
-   * - push current at ss, 1.08 V, 85 °C, design budget
-     - 2.62 mA at the 0.9 V code (schematic push)
-     - 2.6 mA, met
+   * - limit cycle at 2 mA, design target
+     - 29.1 mV below the code at ss_cold
+     - ±25 mV at every corner and code
+   * - push charge quantum at ss_cold, design budget
+     - about 34.7 to 37.2 pC
+     - 28 pC
 
 VREF sensitivity
 ~~~~~~~~~~~~~~~~

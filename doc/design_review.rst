@@ -265,8 +265,10 @@ Crossings and layout
      - Short channels, Metal1 links between neighbouring columns, control
        contacts over the starving PMOS and each flop between its clock and
        data taps give 1.2 fF on each starved node and 2.0 to 2.6 fF on C1,
-       C2, D1 and D2. The extracted ring period is 8.64 ns at ss_cold
-       against the 8 ns budget, which stays listed.
+       C2, D1 and D2. The extracted ring period was 8.64 ns at ss_cold
+       against the 8 ns budget. That drawing was replaced by the
+       interdigitated one of row U1, whose period of 9.61 ns at ss_cold
+       stays listed.
      - block bench blk_detector on the extracted detector; row
        offset_sigma_extracted
    * - L2

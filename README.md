@@ -42,71 +42,80 @@ comparison, reference, dummy.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 02f2679
+The figures below come from `.ci/run` on a clean clone of commit 369c00b
 with an empty HOME and nothing beside the clone (`make test`, which runs the
 unit tests and then `signoff run` on `signoff/detector.toml` and
-`signoff/regulator.toml`). Both configurations ended SIGNOFF PASS, with every
-planted fault caught, in 25 min 42 s of wall time on 8 cores. Every loop
-figure is from the regulator's schematic with the extracted detector in place.
-The offset rows are on the detector alone. The datasheet,
-`doc/datasheet.rst`, lists every row with its figure at each corner.
+`signoff/regulator.toml`). The detector ended SIGNOFF PASS. The regulator
+ended SIGNOFF OPEN, because the model's ripple at tt and the 0.9 V code
+disagrees with the transistors by 26.5 % against the 20 % limit, which stands
+in `signoff/pending`. Every planted fault was caught, and the run took 24 min
+13 s of wall time on 8 cores. Every loop figure is from the regulator's
+schematic with the extracted detector in place. The offset and trip rows are
+on the detector alone. The datasheet, `doc/datasheet.rst`, lists every row
+with its figure at each corner.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −2.1 / −3.2 / −2.5 / −0.3 mV | −11.0 / −10.9 / −12.5 / −10.8 mV | +2.4 / +4.6 / +5.4 / +8.7 mV | schematic, extracted detector | met |
-| ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 23.6 / 21.2 mV | 33.7 / 31.5 mV | 24.7 / 36.0 mV | schematic, extracted detector | met, stretch met |
-| droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 15.2 / 11.5 mV | 39.7 / 32.7 mV | 14.9 / 16.7 mV | schematic, extracted detector | met |
-| recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 25 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
-| quiescent current, 0.9 V code, no load, one whole push cycle | 50 µA (stretch 25) | 43.3 µA over 2.43 µs | | | schematic, extracted detector | met, stretch missed |
-| offset sigma at VCMP, 30 samples | 5 mV | 4.74 mV (both rows) | | | extracted detector alone | met (design target 4.1 mV missed) |
-| start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.611, 0.610 / 0.916, 0.910 V | 0.625, 0.608 / 0.924, 0.906 V | 0.620, 0.617 / 0.914, 0.930 V | schematic, extracted detector | met |
-| start-up settle from VDD at 1.08 V, same points | 1000 ns | 0, 80 / 0, 51 ns | 97, 249 / 89, 177 ns | 0, 33 / 0, 17 ns | schematic, extracted detector | met |
+| mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −1.2 / −2.9 / −2.4 / −0.3 mV | −6.6 / −5.4 / −9.3 / −6.6 mV | −1.9 / −1.3 / −1.1 / +3.2 mV | schematic, extracted detector | met |
+| ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 32.6 / 27.8 mV | 45.0 / 40.4 mV | 26.5 / 37.3 mV | schematic, extracted detector | met, stretch met |
+| droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 21.4 / 27.7 mV | 46.5 / 39.9 mV | 15.8 / 18.6 mV | schematic, extracted detector | met |
+| recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 0 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
+| quiescent current, 0.9 V code, no load, one whole push cycle | 50 µA (stretch 25) | 41.2 µA over 1.84 µs | | | schematic, extracted detector | met, stretch missed |
+| offset sigma at VCMP, 30 samples | 5 mV | 3.79 mV | | | extracted detector alone | met |
+| start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.634, 0.616 / 0.917, 0.922 V | 0.646, 0.616 / 0.940, 0.912 V | 0.623, 0.615 / 0.922, 0.922 V | schematic, extracted detector | met |
+| start-up settle from VDD at 1.08 V, same points | 1000 ns | 17, 63 / 0, 37 ns | 460, 160 / 92, 107 ns | 0, 30 / 0, 15 ns | schematic, extracted detector | met |
 | oscillator running after start-up | 1 | 1 | 1 | 1 | schematic, extracted detector | met |
-| dead zone through the test mode | 3 to 20 mV | 6.80 mV | 3.60 mV | 9.59 mV | schematic, extracted detector | met |
-| test mode against direct probe | ±2 mV | +0.17 mV | −0.25 mV | −0.24 mV | schematic, extracted detector | met |
-| model ripple against transistors, 0.6 / 0.9 V codes | ±20 % | +2.6 / +10.3 % | | | model and schematic, extracted detector | met |
+| dead zone through the test mode | 3 to 20 mV | 7.21 mV | 5.20 mV | 10.37 mV | schematic, extracted detector | met |
+| test mode against direct probe | ±2 mV | +0.06 mV | +0.16 mV | +0.82 mV | schematic, extracted detector | met |
+| model ripple against transistors, 0.6 / 0.9 V codes | ±20 % | +2.1 / +26.5 % | | | model and schematic, extracted detector | missed at 0.9 V, pending |
 | test logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL in Icarus | met |
 | routed test register: violations, setup and hold slack at the slow corner, at the fast corner (5 % derate) | 0, ≥ 0 ns | 0; 2.18, 0.290 ns; 2.65, 0.122 ns | | | routed by the stock flow | met |
-| start-up of the complete regulator, TRST_N on its pull-down (own rows) | 1.0 V, every mode line low | 0.916 V, mode lines low | | | schematic, extracted detector | met |
-| output peak with TAP_OUT set (own row) | 1.0 V | 0.904 V | | | schematic, extracted detector | met |
-| ATEST under TAP_OUT, error and settling to 1 mV with 10 pF (own rows) | ±250 µV, 10 µs | −0.08 µV, 2.28 µs | −0.20 µV, 5.15 µs | +1.50 µV, 2.09 µs | test mux schematic | met |
+| start-up of the complete regulator, TRST_N on its pull-down (own rows) | 1.0 V, every mode line low | 0.919 V, mode lines low | | | schematic, extracted detector | met |
+| output peak with TAP_OUT set (own row) | 1.0 V | 0.913 V | | | schematic, extracted detector | met |
+| ATEST under TAP_OUT, error and settling to 1 mV with 10 pF (own rows) | ±250 µV, 10 µs | −0.08 µV, 2.28 µs | −0.21 µV, 5.15 µs | +1.50 µV, 2.09 µs | test mux schematic | met |
+| detector trip point at VCMP against VREF (own row) | ±5 mV | −0.11 mV | −0.26 mV | +1.05 mV | extracted detector alone | met |
 | tap ratio error, 0.6 / 0.7 / 0.8 / 0.9 V codes (own rows) | ±0.5 % | 0.000 / +0.138 / −0.001 / −0.001 % | −0.001 / +0.138 / −0.001 / −0.001 % | 0.000 / +0.139 / 0.000 / 0.000 % | divider schematic | met |
-| model dead zone at VCMP, 0.6 / 0.9 V codes (own row) | 3 to 20 mV | 6.53 / 6.56 mV | 4.00 / 4.00 mV | 9.95 / 10.01 mV | model | met |
+| model dead zone at VCMP, 0.6 / 0.9 V codes (own row) | 3 to 20 mV | 7.34 / 7.07 mV | 4.87 / 4.78 mV | 10.73 / 10.28 mV | model | met |
 | model ripple, error and droop, response margin (own rows) | as the transistor rows, margin ≥ 0 | see the datasheet | | | model | met |
 
 The planted faults are a divider decoder with two selects swapped (caught by
-divider_ratio6), a starving PMOS drawn narrow (caught by LVS of the detector),
-READ_SEL decoded from the TAP_OUT bit (caught by the logic bench, 22 failures
-in a `signoff sim` of a patched copy) and the gap line's drain load drawn
-0.76 µm wide in place of 0.28 µm (caught by model_deadzone, which reads
-26.0 mV at ff_hot in a `signoff sim` of a patched copy).
+divider_ratio6), a starving PMOS finger drawn narrow (caught by LVS of the
+detector), READ_SEL decoded from the TAP_OUT bit (caught by the logic bench)
+and the gap line's drain load drawn 0.76 µm wide in place of 0.28 µm (caught
+by model_deadzone). Each was caught in the CI run above. On its block bench a
+patched copy reads a dead zone of 22.6 mV at ff_hot against 9.95 mV
+(`signoff sim` of blk_detector on a patched copy of commit 4b8e7ba).
 
-The ring period is 3.44 ns at tt, 8.65 ns at ss_cold and 2.27 ns at ff_hot
-(regulation bench). At 2 mA the output swings from 11.0 to 15.9 mV below the
-code to 9.7 to 10.9 mV above it at tt, reaches 28.6 mV below the code at
-ss_cold and 28.1 mV above the 0.9 V code at ff_hot.
+The ring period is 4.02 ns at tt, 9.61 ns at ss_cold and 2.78 ns at ff_hot
+(regulation bench). At 2 mA the output swings from 14.1 to 20.4 mV below the
+code to 13.7 to 16.3 mV above it at tt, and from 14.7 to 18.4 mV below to 11.0
+to 22.3 mV above it at ff_hot. At ss_cold it reaches 25.7 to 29.1 mV below the
+code, outside the ±25 mV design target, which stays listed with its attempts.
 
-The offset sigma is 4.74 mV extracted against 3.96 mV on the schematic of
-the same sizes (30 samples; 4.48 mV from 300 extracted samples), above the
-4.1 mV design target. Without load the push acts in bursts of about 0.4 µs,
-one every 2.43 µs at tt, and the quiescent figure averages one whole such
-cycle. The ring period at ss_cold is 8.65 ns against the 8 ns design budget
-(listed). The schematic figures are from `signoff sim` runs at single
-corners.
+The offset sigma at tt is 3.79 mV extracted against 3.48 mV on the schematic
+(30 samples each), within the 4.1 mV design target. `make offset-corners`
+records 2.53 mV at ss_cold and 5.74 mV at ff_hot on the extracted detector,
+and the ff_hot figure stays listed against the 5 mV design target. Without
+load the push acts in bursts, one every 1.84 µs at tt, and the quiescent
+figure averages one whole such cycle. The ring period at ss_cold is 9.61 ns
+against the 8 ns design budget (listed). The schematic figures are from
+`signoff sim` runs at single corners.
 
 The drawn detector passes the kit's KLayout DRC and LVS, and `signoff run
 signoff/detector.toml` ends SIGNOFF PASS with an extracted offset sigma of
-4.74 mV. On its block bench at tt the extracted detector gives a period of
-3.46 ns, a trip point of +0.66 mV, a 6.61 mV dead zone and 34.1 µA with VCMP
-at VREF, against 3.07 ns, −1.38 mV, 7.07 mV and 29.8 µA on the schematic
-(`signoff sim` of blk_detector on commit ccebf78, with and without
-`--schematic`).
+3.79 mV. On its block bench the extracted detector gives a period of 4.03,
+9.61 and 2.78 ns, a trip point of −0.11, −0.26 and +1.05 mV and a dead zone of
+6.60, 4.38 and 9.95 mV at tt, ss_cold and ff_hot, and draws 35.9 µA at tt with
+VCMP at VREF. The schematic gives 3.13, 7.34 and 2.22 ns, −1.45, −1.42 and
+−0.86 mV, 7.02, 4.45 and 9.98 mV and 33.5 µA (`signoff sim` of blk_detector on
+commit 4b8e7ba, and with `--schematic` on a scratch copy of its schematic).
 
 Each block's shortest bench also runs outside CI at five crossings of the
-ranges (`make crossings`, record in `doc/crossings.rst`, extracted detector).
-Every block meets its budget there, and the push gives 2.62 mA at the 0.9 V
-code at ss, 1.08 V, 85 °C against 2.6 mA. The start-up peak at ff, 1.32 V,
-0 °C is 0.910 V. An unloaded start-up at ff_hot past two push
+ranges (`make crossings` on commit 369c00b, record in `doc/crossings.rst`,
+extracted detector). Every block meets its budget there except the ring
+period, which is 8.97 ns at ss, 1.08 V, 85 °C and 9.61 ns at ss_cold against
+8 ns (listed). The push gives 2.62 mA at the 0.9 V code at ss, 1.08 V, 85 °C
+against 2.6 mA. The start-up peak at ff, 1.32 V, 0 °C is 0.923 V. An unloaded start-up at ff_hot past two push
 events (`signoff sim signoff/regulator.toml startup_unloaded --corner ff_hot`
 on commit ccebf78, extracted detector, outside CI) settles at once and stays
 between 2.4 and 6.6 mV above the code after settling, and 14.3 mV above it at
@@ -118,20 +127,21 @@ from its files):
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| regulation | 12 | 329 s | 2387 s |
-| startup | 12 | 266 s | 1919 s |
-| loadstep | 6 | 198 s | 811 s |
-| model | 3 | 361 s | 696 s |
-| quiescent | 1 | 608 s | 608 s |
-| startup_reset | 1 | 418 s | 418 s |
-| deadzone | 3 | 191 s | 351 s |
-| offset (regulator) | 30 | 14 s | 283 s |
-| flow | 1 | 94 s | 94 s |
-| tap_out | 1 | 70 s | 70 s |
-| blk_divider, blk_testmux | 6 | 5 s | 20 s |
+| regulation | 12 | 284 s | 2091 s |
+| startup | 12 | 271 s | 1844 s |
+| loadstep | 6 | 173 s | 705 s |
+| model | 3 | 374 s | 697 s |
+| quiescent | 1 | 586 s | 586 s |
+| startup_reset | 1 | 381 s | 381 s |
+| deadzone | 3 | 188 s | 372 s |
+| offset (regulator) | 30 | 13 s | 361 s |
+| blk_detector | 3 | 134 s | 293 s |
+| flow | 1 | 96 s | 96 s |
+| tap_out | 1 | 62 s | 62 s |
+| blk_divider, blk_testmux | 6 | 4 s | 15 s |
 | logic | 1 | under 1 s | under 1 s |
 
-The planted faults took 324 s more.
+The planted faults took 297 s more.
 
 ## Running it
 

@@ -102,10 +102,10 @@ class Device:
 
 
 class Turned:
-    # a device on its side, global frame only
+    # PMOS on its side, global frame only
 
-    def __init__(self, size, x, y, kind="pmos"):
-        cell, active, gate, metal = shape(kind, size)
+    def __init__(self, size, x, y):
+        cell, active, gate, metal = shape("pmos", size)
         length = active.width()
         self.x1, self.x2 = x, x + active.height()
         self.bottom, self.top = y, y + length
@@ -344,6 +344,7 @@ logic.trunks.update({"C1": logic.levels[3], "C2": logic.levels[3], "D1": logic.l
 # matched array: eight identical columns, dummy, R C G G C R, dummy. A column holds one finger
 # of its line's starving PMOS and first inverter, a trim, pull and gap-load slot and one tap
 # inverter. The slots are live in the line's first column and VSS or VDD dummies elsewhere.
+# The tap inverters of C1 and C2 are twice as wide as the others.
 # The finger's drain sits right above the first inverter's gate, the trim beside it, and the
 # SLOW lines cross that short join. The MID lines run below the slots.
 
@@ -353,7 +354,7 @@ GATE_STRAP = round(FINGER_X + STARVE[0] + 0.23, 3)
 FIRST_X = round(AXIS - gate_offset("pmos", FIRST_P) - FIRST_P[1] / 2, 3)
 FIRST_N_X = round(AXIS - gate_offset("nmos", FIRST_N) - FIRST_N[1] / 2, 3)
 TRIM_X = round(FIRST_X + width("pmos", FIRST_P) + 0.21, 3)
-COLUMN = round(max(GATE_STRAP + 0.52, FIRST_N_X + width("nmos", FIRST_N) + 0.36 - FIRST_N_X), 2)
+COLUMN = round(max(GATE_STRAP + 0.52, width("nmos", FIRST_N) + 0.36), 2)
 MID_X = round(FIRST_N_X + width("nmos", FIRST_N) - 0.15, 3)
 VDD_X, EDGE_X = -0.15, -0.34
 ORDER = (None, "ref", "cmp", "gap", "gap", "cmp", "ref", None)

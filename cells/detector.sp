@@ -34,7 +34,7 @@ xsparen VSS GAP_SPARE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same load as a flop
 * the push trip at VREF.
 xd1p VDD D1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clock pin has two more gates
 xd1n VSS D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ clock pin has two more gates
-xd1a VSS D1 VSS VSS sg13_lv_nmos w=1.4u l=0.13u $ aperture, trip -0.7, -1.0, +1.5 mV at tt, ss_cold, ff_hot
+xd1a VSS D1 VSS VSS sg13_lv_nmos w=1.4u l=0.13u $ aperture, trip -1.5, -1.4, -0.9 mV at tt, ss_cold, ff_hot
 xd2p VDD D2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clock pin has two more gates
 xd2n VSS D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ clock pin has two more gates
 xd2a VSS D2 VSS VSS sg13_lv_nmos w=1.4u l=0.13u $ aperture, same as D1
@@ -46,7 +46,8 @@ xflop2 D2 C2 Q2 VDD VSS tspc_flop
 * control gates
 * The series resistor slows VREF_IN like a tap of the divider. With the starving
 * gates as most of each node's capacitance the trip hardly depends on it (ff_hot,
-* 50 kOhm tap: +1.5 mV at this length, +2.5 mV at 4 um), so it is kept.
+* 50 kOhm tap, minimum clock taps: 1 mV lower at this length than at 4 um), so it
+* is kept.
 xrref VREF VREF_IN VSS rhigh w=0.5u l=14u $ 45.7 kOhm at tt, 55.7 kOhm with the pin
 * The starving gates carry most of the control capacitance, so the decoupling is
 * small and VCMP keeps the old 2.7 um2 of gate that the tap time constant allows.
@@ -86,10 +87,10 @@ xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, lowest energy
 .ends detector_inverter
 
 * The long channel adds delay outside the starved cell, which spreads less over
-* the corners than the starved delay, so the ss_cold period stays under 7.3 ns.
+* the corners than the starved delay, so the ss_cold period stays near 7.3 ns.
 .subckt slow_inverter IN OUT VDD VSS
-xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.6u $ ring period 7.2 ns at ss_cold
-xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ ring period 7.2 ns at ss_cold
+xp OUT IN VDD VDD sg13_lv_pmos w=0.3u l=0.6u $ ring period 7.3 ns at ss_cold, 9.6 ns drawn
+xn OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ ring period 7.3 ns at ss_cold, 9.6 ns drawn
 .ends slow_inverter
 
 * true single-phase flop, rising edge

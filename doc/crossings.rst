@@ -134,9 +134,11 @@ but 8.82 mA at ff_hot. The design notes compare the three units on the loop
 benches.
 
 The regulation bench at ss_low_hot and the 0.9 V code, outside CI, gives
-an error of −9.3 mV, a ripple of 29.9 mV and a lowest output 24.8 mV below
-the code with the 7.6 µm unit (``signoff sim benches/crossings.toml
-regulation --corner ss_low_hot --at code=9``, extracted detector).
+an error of −10.3 mV, a ripple of 35.0 mV and a lowest output 28.7 mV below
+the code with the 7.6 µm unit and the redrawn detector, at a ring period of
+8.96 ns (``signoff sim benches/crossings.toml regulation --corner ss_low_hot
+--at code=9`` on commit 2cfc47e, extracted detector). It was 24.8 mV below
+with the first drawing.
 
 Other blocks
 ------------

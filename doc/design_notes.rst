@@ -600,9 +600,9 @@ the 3 mV of its row. Each starved node ramps at about 2 µA into 4 fF, so a rail
 to rail edge on a net beside it moves its timing by about 0.4 mV at VCMP for
 each 0.01 fF of coupling that the other lines do not see. LAUNCH coupled 158 aF
 to REF_SLOW, 89 aF to GAP_SLOW and 26 aF to CMP_SLOW where it reached the
-lowest SLOW line. With only those three capacitors left out of the extracted
-netlist, the trip fell from +6.6 to −0.3 mV at tt and from +11.8 to +2.7 mV at
-ff_hot. The SLOW lines also ran 0.43 µm apart and coupled 2.1 fF to each other.
+lowest SLOW line. In a trial drawing with the SLOW lines 0.8 µm apart, which
+read +6.6 and +11.8 mV at tt and ff_hot, leaving only those three capacitors
+out of the extracted netlist moved the trip to −0.3 and +2.7 mV. The SLOW lines also ran 0.43 µm apart and coupled 2.1 fF to each other.
 The gap line, which ramps just behind the other two, was pulled along by them,
 and this ate most of the dead zone.
 
@@ -617,7 +617,7 @@ runs 3.7 µm past each end of the other two, about 0.45 fF more of the same kind
 of wire, which keeps the dead zone a fixed fraction of the starved delay. The
 extracted dead zone is 6.60, 4.38 and 9.95 mV at tt, ss_cold and ff_hot
 (block bench blk_detector on commit 4b8e7ba, extracted). The SLOW wires carry
-2.90, 2.92 and 3.55 fF (reference, comparison, gap), MID 4.52, 4.54 and 4.16
+2.90, 2.91 and 3.55 fF (reference, comparison, gap), MID 4.48, 4.53 and 4.13
 fF, C1, D1, C2 and D2 2.19, 2.10, 2.21 and 2.12 fF and LAUNCH 5.55 fF.
 
 Dead-zone readout missed the push trip at ff_hot

@@ -409,8 +409,9 @@ case below was run or measured as its text says.
      - The specification asks for the two lines interdigitated, and they are
        drawn side by side, one slice each. Row L2's reason does not hold,
        because two fingers of 0.3 µm are drawable.
-     - Each starving PMOS and first inverter is two fingers. Eight identical
-       columns hold one finger of each device in the order dummy,
+     - Each starving PMOS and first inverter is two fingers. Eight columns,
+       alike but for the wider taps of C1 and C2, hold one finger of each
+       device in the order dummy,
        reference, comparison, gap, gap, comparison, reference, dummy, so
        every matched finger has the same neighbours and the lines share a
        common centroid (design notes, Starved nodes coupled to the launch
@@ -456,8 +457,9 @@ case below was run or measured as its text says.
        starving fingers, each to its own decoupling PMOS (7.75 and 5.81 fF
        extracted, VREF_IN with four fingers' contacts and the link to its
        resistor). The C and D trunks are of one length, and the SLOW lines
-       lie between VSS shields that keep LAUNCH and the trunks off them. Clock taps of twice minimum
-       width cancel the clock pin's larger load sensitivity. The extracted
+       lie between VSS shields that keep LAUNCH and the trunks off them.
+       Clock taps of twice minimum width cancel the clock pin's larger load
+       sensitivity. The extracted
        trip is −0.11, −0.26 and +1.05 mV at tt, ss_cold and ff_hot, against
        −1.45, −1.42 and −0.86 mV on the schematic.
      - own trip row on blk_detector
@@ -508,9 +510,9 @@ case below was run or measured as its text says.
      - The VREF series rhigh reads 45.7 kΩ at tt, not the 38 kΩ of its
        comment.
      - It stays 14 µm and its comment gives its real value, 45.7 kΩ at tt.
-       Shorter resistors of 9 and 4 µm moved the schematic trip at ff_hot
-       from +1.51 to +1.72 and +2.55 mV with a 50 kΩ tap source (design
-       notes, Series resistor on VREF).
+       With minimum clock taps, shorter resistors of 9 and 4 µm moved the
+       schematic trip at ff_hot from +1.51 to +1.72 and +2.55 mV with a
+       50 kΩ tap source (design notes, Series resistor on VREF).
      - block bench blk_detector
    * - U13
      - low

@@ -115,7 +115,23 @@ ranges (`make crossings` on commit 369c00b, record in `doc/crossings.rst`,
 extracted detector). Every block meets its budget there except the ring
 period, which is 8.97 ns at ss, 1.08 V, 85 °C and 9.61 ns at ss_cold against
 8 ns (listed). The push gives 2.62 mA at the 0.9 V code at ss, 1.08 V, 85 °C
-against 2.6 mA. The start-up peak at ff, 1.32 V, 0 °C is 0.923 V. An unloaded start-up at ff_hot past two push
+against 2.6 mA. The start-up peak at ff, 1.32 V, 0 °C is 0.923 V. The
+regulation bench at ss, 1.08 V, 85 °C and the 0.9 V code gives an error of
+−10.3 mV and a ripple of 35.0 mV, with the lowest output 28.7 mV below the
+code (`signoff sim benches/crossings.toml regulation --corner ss_low_hot --at
+code=9` on commit 2cfc47e).
+
+The regulation bench was also run at other loads in a scratch copy with its
+2 mA load made a parameter (commit 2cfc47e, extracted detector, outside CI):
+
+| corner, code, load | mean error | ripple | lowest, highest from the code |
+|---|---|---|---|
+| tt, 0.9 V, 0.5 mA | +8.4 mV | 38.4 mV | −8.0, +30.4 mV |
+| ss_cold, 0.6 V, 1 mA | +4.1 mV | 55.6 mV | −22.4, +33.2 mV |
+| ff_hot, 0.9 V, 3 mA | −1.8 mV | 48.1 mV | −24.1, +23.9 mV |
+
+Each meets the error and ripple limits. At light load the output rests
+higher, in the dead zone above the code, as the architecture expects. An unloaded start-up at ff_hot past two push
 events (`signoff sim signoff/regulator.toml startup_unloaded --corner ff_hot`
 on commit ccebf78, extracted detector, outside CI) settles at once and stays
 between 2.4 and 6.6 mV above the code after settling, and 14.3 mV above it at

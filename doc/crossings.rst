@@ -78,10 +78,11 @@ Budgets
      - ``blk_detector.deadzone_mv``
      - 3 to 20 mV
      - dead-zone limit at the divided node
-   * - crossing_trip
+   * - detector_trip
      - ``blk_detector.trip_mv``
      - ±5 mV
-     - detector systematic offset in the error budget
+     - detector systematic offset in the error budget, the row of
+       ``signoff/regulator.toml`` that this configuration includes
    * - crossing_push
      - ``blk_push.ipush9_ma``
      - 2.6 mA or more

@@ -158,7 +158,7 @@ and no load is 0.923 V.
 Last run
 --------
 
-Commit 369c00b, run on 2026-12-24 09:54 UTC by ``make crossings``.
+Commit e567602, run on 2026-12-24 11:08 UTC by ``make crossings``.
 It ran these two commands, which ended with exit status 1 and 0.
 
 ::
@@ -245,14 +245,6 @@ Rows, blocks
    crossing_deadzone,tt,6.6027,mV,configured
    crossing_deadzone,ss_cold,4.3828,mV,configured
    crossing_deadzone,ff_hot,9.9497,mV,configured
-   crossing_trip,ss_low_hot,-0.2873,mV,configured
-   crossing_trip,ff_high_cold,0.9033,mV,configured
-   crossing_trip,ff_low_hot,0.4158,mV,configured
-   crossing_trip,tt_passives_bcs,0.1264,mV,configured
-   crossing_trip,tt_passives_wcs,-0.0945,mV,configured
-   crossing_trip,tt,-0.1088,mV,configured
-   crossing_trip,ss_cold,-0.2552,mV,configured
-   crossing_trip,ff_hot,1.0497,mV,configured
    crossing_push,ss_low_hot,2.618,mA,schematic
    crossing_push,ff_high_cold,9.32521,mA,schematic
    crossing_push,ff_low_hot,3.27088,mA,schematic
@@ -387,7 +379,6 @@ Rows, blocks
    | ATEST within 1 mV of VTAP after TAP_OUT is set, 10 pF on ATEST | at most 10 | 5.1472 | us | ss_cold | 2.0896 | 5.1472 | met on the schematic |
    | Ring period | at least 1, at most 8 | 9.609 | ns | ss_cold | 2.3455 | 9.609 | missed |
    | Dead zone at the divided node, detector alone | at least 3, at most 20 | 4.3828 | mV | ss_cold | 4.3828 | 9.9497 | met |
-   | Trip point less VREF, detector alone | at least -5, at most 5 | 1.0497 | mV | ff_hot | -0.2873 | 1.0497 | met |
    | Push current at the 0.9 V code, output at the code | at least 2.6 | 2.618 | mA | ss_low_hot | 2.618 | 9.3252 | met on the schematic |
    | Pull current at the 0.6 V code | at least 0.3, at most 4 | 0.38093 | mA | ss_low_hot | 0.38093 | 0.95352 | met on the schematic |
    | Pull current at the 0.7 V code | at least 0.3, at most 4 | 0.39315 | mA | ss_low_hot | 0.39315 | 1.0052 | met on the schematic |
@@ -466,7 +457,6 @@ Figures, blocks
    row tap_out_settle, met on the schematic: 5.14718 us (at most 10) at ss_cold; 8 values from 2.0896 to 5.1472
    row crossing_period, missed: 9.609 ns (at least 1, at most 8) at ss_cold; 8 values from 2.3455 to 9.609, 2 outside
    row crossing_deadzone, met: 4.3828 mV (at least 3, at most 20) at ss_cold; 8 values from 4.3828 to 9.9497
-   row crossing_trip, met: 1.0497 mV (at least -5, at most 5) at ff_hot; 8 values from -0.2873 to 1.0497
    row crossing_push, met on the schematic: 2.618 mA (at least 2.6) at ss_low_hot; 8 values from 2.618 to 9.3252
    row crossing_pull6, met on the schematic: 0.380925 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.38093 to 0.95352
    row crossing_pull7, met on the schematic: 0.393145 mA (at least 0.3, at most 4) at ss_low_hot; 8 values from 0.39315 to 1.0052

@@ -111,7 +111,7 @@ VCMP at VREF. The schematic gives 3.13, 7.34 and 2.22 ns, −1.45, −1.42 and
 commit 4b8e7ba, and with `--schematic` on a scratch copy of its schematic).
 
 Each block's shortest bench also runs outside CI at five crossings of the
-ranges (`make crossings` on commit 369c00b, record in `doc/crossings.rst`,
+ranges (`make crossings` on commit e567602, record in `doc/crossings.rst`,
 extracted detector). Every block meets its budget there except the ring
 period, which is 8.97 ns at ss, 1.08 V, 85 °C and 9.61 ns at ss_cold against
 8 ns (listed). The push gives 2.62 mA at the 0.9 V code at ss, 1.08 V, 85 °C

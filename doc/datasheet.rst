@@ -248,15 +248,44 @@ register.
 
 .. include:: datasheet_rows.rst
 
+That run held the offset row at tt alone. The row is now held at tt, ss_cold
+and ff_hot, where the extracted detector gives 3.79, 2.53 and 5.74 mV (``make
+offset-corners`` on commit 4b8e7ba, 30 samples each). It is missed at ff_hot
+and pending.
+
+The droop and recovery figures are for a step at 0.6 µs, which falls at one
+phase of the limit cycle. At ss_cold, steps at other phases can take the
+output briefly more than 30 mV below the code, after which it returns within
+the limit. With the step at 0.75 µs the output fell 33.1 mV below the 0.9 V
+code and was back within 30 mV after 29 ns (schematic with the extracted
+detector, ``signoff sim`` of a scratch copy of the load-step bench at ss_cold
+on commit 7327f40).
+
+Start-up settling is read up to 1 µs after the supply crosses 1.08 V, and no
+row bounds the unloaded output after that. Without load the push then acts in
+bursts. At ss_cold and the 0.9 V code the bursts of the next 0.8 µs lifted the
+output 21.5 to 23.9 mV above the code (three runs with maximum steps of 0.5,
+0.25 and 0.1 ns, ``signoff sim`` of a scratch copy of the start-up bench on
+commit 7327f40). A push that stays on one ring period longer adds about 26 mV
+there (3.0 mA for 9.6 ns into 1.1 nF, the push, ring period and decap at
+ss_cold in ``crossings.rst``), so later bursts can lift the output more than
+30 mV above the code.
+
 Typical behaviour
 ~~~~~~~~~~~~~~~~~
 
 The ring oscillator runs at 4.02 ns at tt, 9.61 ns at ss_cold and 2.78 ns at
 ff_hot (regulation bench, every code). Under 2 mA the output swings in a limit
 cycle between 14.1 and 20.4 mV below the code and 13.7 to 16.3 mV above it at
-tt. The lowest point is 29.1 mV below the 0.6 V code at ss_cold and the
-highest 22.3 mV above the 0.9 V code at ff_hot, so both extremes stay inside
-30 mV, the lowest with less than 1 mV to spare.
+tt. These figures and the ripple rows are read over the regulation bench's
+1 µs window. At tt and the 0.9 V code the push at times stays on for one ring
+period longer, which widens the swing beyond the tabulated figure. With a
+0.1 ns maximum step in place of 0.5 ns the same window reads 42.5 mV, from
+20.5 mV below to 22.0 mV above the code (schematic with the extracted
+detector, ``signoff sim`` of a scratch copy of the regulation bench at tt on
+commit 7327f40). The lowest point is 29.1 mV below the 0.6 V code at ss_cold
+and the highest 22.3 mV above the 0.9 V code at ff_hot, so both extremes stay
+inside 30 mV, the lowest with less than 1 mV to spare.
 
 Without load the push acts in bursts, one every 1.84 µs at tt, and the supply
 current averaged over one such cycle is 41.2 µA (quiescent bench). The
@@ -271,10 +300,10 @@ ff_hot through the test mode. At the output of the 0.9 V code these are
 Open items
 ~~~~~~~~~~
 
-One binding row is missed: the model's ripple at tt and the 0.9 V code
-disagrees with the transistors by 26.5 % against 20 %. Design targets that
-are not binding stay open, with their best figures, in the project's pending
-list:
+Two binding rows are missed. The model's ripple at tt and the 0.9 V code
+disagrees with the transistors by 26.5 % against 20 %, and the offset sigma
+at ff_hot is 5.74 mV against 5 mV. Both stay open in the project's pending
+list, with the design targets that bind nothing, each with its best figure:
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +314,13 @@ list:
    * - model ripple against transistors, 0.9 V code (binding row)
      - +26.5 % at tt (+2.1 % at the 0.6 V code)
      - ±20 %
+   * - offset sigma at every corner (binding row)
+     - 5.74 mV extracted at ff_hot, with 3.79 and 2.53 mV at tt and ss_cold
+       (30 samples each)
+     - 5 mV
    * - quiescent current, stretch row
      - 41.2 µA at tt
      - 25 µA; the detector alone draws 35.9 µA
-   * - offset sigma at every corner, design target
-     - 3.79, 2.53 and 5.74 mV extracted at tt, ss_cold and ff_hot (30
-       samples each)
-     - 4.1 mV at tt (met) and 5 mV at every corner
    * - ring period at ss_cold, design budget
      - 9.61 ns extracted
      - 8 ns; every loop row at ss_cold is met with it
@@ -398,7 +427,8 @@ bench, which none of the plots uses).
    :alt: load step
 
    Output less the code on a load step from 0.2 to 2 mA in 1 ns at 600 ns,
-   at the 0.6 and 0.9 V codes.
+   at the 0.6 and 0.9 V codes. The step falls at one phase of the limit
+   cycle.
 
 .. figure:: startup.png
    :alt: start-up
@@ -429,8 +459,8 @@ Voltage Regulator for Super- to Near-Threshold Operation", Section II-B).
 ``model.rst`` beside this datasheet describes it.
 
 The model is held to the transistors on one main figure, the ripple at the
-typical corner, where it reads within ±20 % (row model_ripple). Its figures
-at the other corners are printed beside the transistors' below.
+typical corner, where it must read within ±20 % (row model_ripple). Its
+figures at the other corners are printed beside the transistors' below.
 
 .. include:: datasheet_model.rst
 

@@ -337,8 +337,8 @@ commit 4b8e7ba). The extracted netlist numbers its devices differently, so its
 samples are another draw, and a 30-sample sigma has a standard error of about
 13 %. First-inverter PMOS fingers of 0.5 µm in place of 0.36 µm gave 4.42 mV
 at ff_hot and 3.40 mV at tt on the schematic (same seeds). That gain is about
-half of what the 5 mV target needs at ff_hot, for more gate on each starved
-node, so it was not drawn.
+half of what the offset row's 5 mV needs at ff_hot, for more gate on each
+starved node, so it was not drawn.
 
 Series resistor on VREF
 -----------------------

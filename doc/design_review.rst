@@ -532,6 +532,25 @@ case below was run or measured as its text says.
        the clock taps widened. The extracted sigma is 3.79, 2.53 and 5.74
        mV at tt, ss_cold and ff_hot (30 samples each, ``make
        offset-corners``), against 3.48, 2.53 and 4.70 mV on the schematic.
-       The 5 mV target at ff_hot is missed and stands in the pending list
-       with its attempts.
-     - recorded run of a make target; row offset_sigma_extracted at tt
+       Both offset rows are now held at every corner. They are missed at
+       ff_hot and stand in the pending list with their attempts.
+     - rows offset_sigma and offset_sigma_extracted at every corner
+   * - U15
+     - low
+     - At tt and the 0.9 V code the push at times stays on a ring period
+       longer. A 0.1 ns step reads 42.5 mV, not the tabulated 27.84 mV.
+     - README, datasheet and pending row say so.
+     - row ripple over 1 µs
+   * - U16
+     - low
+     - At ss_cold a step at 0.75 µs took the output 33.1 mV below the
+       0.9 V code for 29 ns. The 0 ns recovery holds at the bench's phase.
+     - The datasheet says so.
+     - row recovery, one step phase
+   * - U17
+     - low
+     - Without load at ss_cold, one push held a ring period longer adds
+       about 26 mV, so bursts after the 1 µs read window can pass 30 mV
+       above the code.
+     - Datasheet says settling is read to 1 µs.
+     - row startup_settle, to 1 µs

@@ -52,18 +52,21 @@ in `signoff/pending`. Every planted fault was caught, and the run took 24 min
 13 s of wall time on 8 cores. Every loop figure is from the regulator's
 schematic with the extracted detector in place. The offset and trip rows are
 on the detector alone. The datasheet, `doc/datasheet.rst`, lists every row
-with its figure at each corner.
+with its figure at each corner. That run held the offset rows at tt alone.
+They are now held at tt, ss_cold and ff_hot, since the specification names
+no corner for them, and their ss_cold and ff_hot figures below are from `make
+offset-corners` on commit 4b8e7ba.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
 | mean error, 0.6 / 0.7 / 0.8 / 0.9 V codes, 2 mA | ±30 mV | −1.2 / −2.9 / −2.4 / −0.3 mV | −6.6 / −5.4 / −9.3 / −6.6 mV | −1.9 / −1.3 / −1.1 / +3.2 mV | schematic, extracted detector | met |
 | ripple, 0.6 / 0.9 V codes | 100 mV (stretch 60) | 32.6 / 27.8 mV | 45.0 / 40.4 mV | 26.5 / 37.3 mV | schematic, extracted detector | met, stretch met |
 | droop, 0.6 / 0.9 V codes, 0.2 to 2 mA in 1 ns | 120 mV | 21.4 / 27.7 mV | 46.5 / 39.9 mV | 15.8 / 18.6 mV | schematic, extracted detector | met |
-| recovery within 30 mV, 0.6 / 0.9 V codes | 200 ns | 0 / 0 ns | 0 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
+| recovery within 30 mV, 0.6 / 0.9 V codes, step at 0.6 µs | 200 ns | 0 / 0 ns | 0 / 0 ns | 0 / 0 ns | schematic, extracted detector | met |
 | quiescent current, 0.9 V code, no load, one whole push cycle | 50 µA (stretch 25) | 41.2 µA over 1.84 µs | | | schematic, extracted detector | met, stretch missed |
-| offset sigma at VCMP, 30 samples | 5 mV | 3.79 mV | | | extracted detector alone | met |
+| offset sigma at VCMP, 30 samples | 5 mV | 3.79 mV | 2.53 mV | 5.74 mV | extracted detector alone | missed at ff_hot, pending |
 | start-up peak, codes 0.6 / 0.9 V, 0 and 2 mA | 1.0 V | 0.634, 0.616 / 0.917, 0.922 V | 0.646, 0.616 / 0.940, 0.912 V | 0.623, 0.615 / 0.922, 0.922 V | schematic, extracted detector | met |
-| start-up settle from VDD at 1.08 V, same points | 1000 ns | 17, 63 / 0, 37 ns | 460, 160 / 92, 107 ns | 0, 30 / 0, 15 ns | schematic, extracted detector | met |
+| start-up settle from VDD at 1.08 V, read to 1 µs after it, same points | 1000 ns | 17, 63 / 0, 37 ns | 460, 160 / 92, 107 ns | 0, 30 / 0, 15 ns | schematic, extracted detector | met |
 | oscillator running after start-up | 1 | 1 | 1 | 1 | schematic, extracted detector | met |
 | dead zone through the test mode | 3 to 20 mV | 7.21 mV | 5.20 mV | 10.37 mV | schematic, extracted detector | met |
 | test mode against direct probe | ±2 mV | +0.06 mV | +0.16 mV | +0.82 mV | schematic, extracted detector | met |
@@ -91,24 +94,32 @@ The ring period is 4.02 ns at tt, 9.61 ns at ss_cold and 2.78 ns at ff_hot
 code to 13.7 to 16.3 mV above it at tt, and from 14.7 to 18.4 mV below to 11.0
 to 22.3 mV above it at ff_hot. At ss_cold it reaches 25.7 to 29.1 mV below the
 code, outside the ±25 mV design target, which stays listed with its attempts.
+The ripple and the swing are read over the regulation bench's 1 µs window. At
+tt and the 0.9 V code the push at times stays on for one ring period longer,
+which widens the swing beyond the tabulated figure. With a 0.1 ns maximum step
+in place of 0.5 ns the same window reads 42.5 mV, from 20.5 mV below to
+22.0 mV above the code (schematic with the extracted detector, `signoff sim`
+of a scratch copy of the regulation bench at tt on commit 7327f40).
 
 The offset sigma at tt is 3.79 mV extracted against 3.48 mV on the schematic
 (30 samples each), within the 4.1 mV design target. `make offset-corners`
-records 2.53 mV at ss_cold and 5.74 mV at ff_hot on the extracted detector,
-and the ff_hot figure stays listed against the 5 mV design target. Without
+records 2.53 mV at ss_cold and 5.74 mV at ff_hot on the extracted detector.
+The ff_hot figure misses the specification's 5 mV and stands in
+`signoff/pending` under both offset rows, with its attempts. Without
 load the push acts in bursts, one every 1.84 µs at tt, and the quiescent
 figure averages one whole such cycle. The ring period at ss_cold is 9.61 ns
 against the 8 ns design budget (listed). The schematic figures are from
 `signoff sim` runs at single corners.
 
-The drawn detector passes the kit's KLayout DRC and LVS, and `signoff run
-signoff/detector.toml` ends SIGNOFF PASS with an extracted offset sigma of
-3.79 mV. On its block bench the extracted detector gives a period of 4.03,
-9.61 and 2.78 ns, a trip point of −0.11, −0.26 and +1.05 mV and a dead zone of
-6.60, 4.38 and 9.95 mV at tt, ss_cold and ff_hot, and draws 35.9 µA at tt with
-VCMP at VREF. The schematic gives 3.13, 7.34 and 2.22 ns, −1.45, −1.42 and
-−0.86 mV, 7.02, 4.45 and 9.98 mV and 33.5 µA (`signoff sim` of blk_detector on
-commit 4b8e7ba, and with `--schematic` on a scratch copy of its schematic).
+The drawn detector passes the kit's KLayout DRC and LVS. Because its offset
+row is missed at ff_hot, `signoff run signoff/detector.toml` ends SIGNOFF OPEN
+with that row pending. On its block bench the extracted detector gives a
+period of 4.03, 9.61 and 2.78 ns, a trip point of −0.11, −0.26 and +1.05 mV
+and a dead zone of 6.60, 4.38 and 9.95 mV at tt, ss_cold and ff_hot, and
+draws 35.9 µA at tt with VCMP at VREF. The schematic gives 3.13, 7.34 and
+2.22 ns, −1.45, −1.42 and −0.86 mV, 7.02, 4.45 and 9.98 mV and 33.5 µA
+(`signoff sim` of blk_detector on commit 4b8e7ba, and with `--schematic` on
+a scratch copy of its schematic).
 
 Each block's shortest bench also runs outside CI at five crossings of the
 ranges (`make crossings` on commit e567602, record in `doc/crossings.rst`,
